@@ -1,0 +1,45 @@
+# tsusyncsampler: build, block benches, channel runs and tests
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+COSIM := build/cosim/sequencer_cosim.so
+CORNER ?= tt
+
+.PHONY: all lint cosim blocks burst test signoff clean
+
+all: lint cosim
+
+lint:
+	verilator --lint-only -Wall --top-module sequencer_cosim $(RTL)
+
+cosim: $(COSIM)
+
+# vlnggen names its library after a .v source, so it is renamed from the hidden .so that .sv gives.
+# d_cosim connects the output vectors in the order of outputs.h, which must match channel.spice.
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module sequencer_cosim $(abspath $(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+	printf 'status_out\ndrive_out\n' > build/cosim/expected_outputs
+	sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' build/cosim/_obj_dir/outputs.h > build/cosim/outputs
+	cmp build/cosim/expected_outputs build/cosim/outputs || { echo "d_cosim output order changed"; exit 1; }
+
+blocks:
+	for config in bench/blocks/*.toml; do \
+	  for bench in $$(sed -n 's/^name = "\([a-z0-9_]*\)"$$/\1/p' $$config); do \
+	    signoff sim $$config $$bench --corner $(CORNER) || exit 1; \
+	  done; \
+	done
+
+burst: cosim
+	signoff sim signoff/tsusyncsampler.toml tone --corner $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,202 @@
+bootswitch: boost droop, gate fall and device voltages over one tracking window
+.option num_threads=1
+
+* supplies
+vdd vdd 0 {vdd}
+vlogic logic 0 {vdd}
+
+* filter tone through its source impedance, both sides
+vtone tone 0 sin(0.5 0.2 24e6 0 0 0)
+rsource tone in 500
+vtonen tonen 0 sin(0.5 -0.2 24e6 0 0 0)
+rsourcen tonen inn 500
+
+* switches and arrays
+xdut in out track vdd 0 bootswitch
+xarray out 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=512 m=512
+cwire out 0 20f
+xother inn outn track vdd 0 bootswitch
+xarrayn outn 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=512 m=512
+cwiren outn 0 20f
+
+* track through the kit buffer that clkgate uses, high for 8.25 periods
+vtrack trackin 0 pulse(0 {vdd} 20n 0.1n 0.1n 344n 800n)
+xdrive trackin 0 0 logic logic track sky130_fd_sc_hd__buf_2
+
+.tran 20p 380n
+.save v(in) v(inn) v(out) v(outn) v(track) v(vdd) v(xdut.bottom) v(xdut.gate) v(xdut.late) 
++ v(xdut.late1) v(xdut.mid) v(xdut.pgate) v(xdut.slow) v(xdut.top) v(xdut.trackb) 
++ v(xother.bottom) v(xother.gate) v(xother.late) v(xother.late1) v(xother.mid) v(xother.pgate) 
++ v(xother.slow) v(xother.top) v(xother.trackb)
+
+.control
+run
+
+* boost over the second and the last period of the window
+let vgs = v(xdut.gate) - v(in)
+meas tran vgs_start avg vgs from=61.67n to=103.33n
+meas tran vgs_end avg vgs from=322n to=363.67n
+let droop_mv = abs(vgs_start - vgs_end) * 1000
+print droop_mv
+
+* gate fall, 90 to 10 percent of its level before the edge
+meas tran gate_high find v(xdut.gate) at=364n
+let g90 = 0.9 * gate_high
+let g10 = 0.1 * gate_high
+meas tran gate_fall trig v(xdut.gate) val=g90 fall=1 targ v(xdut.gate) val=g10 fall=1
+let gate_fall_ps = gate_fall * 1e12
+print gate_fall_ps
+
+* largest voltage across any two terminals of any device, both switches
+let span = abs(v(xdut.bottom) - v(xdut.gate))
+let worst = span
+let span = abs(v(xdut.bottom) - v(in))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.bottom) - v(xdut.late))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.bottom) - v(xdut.pgate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.bottom) - v(track))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.bottom) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.bottom) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.gate) - v(in))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.gate) - v(xdut.mid))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.gate) - v(out))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.gate) - v(xdut.pgate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.gate) - v(xdut.top))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.gate) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(in) - v(out))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late) - v(xdut.late1))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late1) - v(xdut.slow))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late1) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late1) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late1) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.mid) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.mid) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.mid) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.pgate) - v(xdut.top))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.pgate) - v(track))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.pgate) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.slow) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.slow) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.slow) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.top) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(track) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(track) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(track) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.trackb) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.trackb) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(vdd) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.bottom) - v(xother.gate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.bottom) - v(inn))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.bottom) - v(xother.late))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.bottom) - v(xother.pgate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.bottom) - v(track))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.bottom) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.bottom) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(inn))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(xother.mid))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(outn))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(xother.pgate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(xother.top))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(inn) - v(outn))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late) - v(xother.late1))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - v(xother.slow))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.mid) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.mid) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.mid) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - v(xother.top))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - v(track))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.slow) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.slow) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.slow) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.top) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(track) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(track) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(track) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.trackb) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.trackb) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(vdd) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let stress_margin_mv = (v(vdd)[0] + 0.1 - vecmax(worst)) * 1000
+print stress_margin_mv
+.endc
+.end

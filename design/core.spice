@@ -1,0 +1,13 @@
+* Sampler core: both bootstrapped switches and the comparator, the drawn block
+
+.subckt core inp inn topp topn track clkc outp outn vdd vss
+Xswitchp inp topp track vdd vss bootswitch
+Xswitchn inn topn track vdd vss bootswitch
+Xcompare topp topn clkc outp outn vdd vss comparator
+
+* estimated wire loads until drawn
+Cwtopp topp vss 3f
+Cwtopn topn vss 3f
+Cwtrack track vss 4f
+Cwclkc clkc vss 3f
+.ends core

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan added C1 and C2. Every fault below was fixed in the plan before design, and no limit was eased. The last column names the test or run that shows the fix holds, and says so plainly where that test does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The vcm switches were driven by ``cal`` for the whole calibration frame, so the plates stayed on vcm through all ten decisions and D_OFF came out hundreds of LSB from 512.
+     - Breaks every conversion row
+     - clkgate makes a separate ``calsw`` that samples vcm and opens on clk0 at 8 T like an I sample, while ``track`` stays low. ``cal`` is a status output.
+     - zero bench (residual and raw offset). The logic bench check that ``calsw`` is low from 8 T to 20 T of the calibration frame does not exist yet.
+   * - R2
+     - A pfet_01v8 pull-up has 0.8 V of gate drive against a threshold near 1 V at ss_cold, carries tens of nA, and cannot move the MSB plate or return the plates to vref.
+     - Breaks every conversion row
+     - pfet_01v8_lvt pull-ups in an n-well on vref, sized for the MSB step at ss_cold, cap high.
+     - cdac block benches (MSB step and return at ss_cold); flag_settled at every corner.
+   * - R3
+     - A pfet_01v8 input pair has about 1.05 V of VSG at the first decision at 1.6 V, ss_cold, carries 0.1 uA and needs about 100 ns against 12 ns.
+     - Breaks mismatch_zero and the amplitude near zero crossings at ss_cold
+     - pfet_01v8_lvt input pair, held to a 0.4 mV decision within 12 ns at a 0.6 V common mode, 1.6 V, ss_cold.
+     - comparator block bench at ss_cold and ss_hot; mismatch rows.
+   * - R4
+     - A deep n-well switch with its bulk on the source lets the p-well follow the input in hold, and the junction toward a plate near 0.1 V leaks 13 nA at 27 C and clamps the plate at 105 C.
+     - Breaks amplitude and mismatch_plus at the hot corners
+     - Switch bulk at vss.
+     - bootswitch hold bench at ff_hot; tone and mismatch rows at the hot corners.
+   * - R5
+     - At 24.3 MHz the flag is blind within about 2.5 degrees of a zero crossing of I, and the bench's phase was not tied to the sampling edge.
+     - Can fail flag_detuned at any corner through bench timing alone
+     - The detuned bench sets the tone's phase at the first I sampling edge (60 degrees, far from the band at every corner). The datasheet states the band.
+     - detuned bench. The model's phase sweep that shows the band's width does not exist yet.
+   * - R6
+     - Ron was held only at ss_cold, so at ss_hot with the cap-high array tau reached 1.37 ns and RC alone lost 2.05%.
+     - Breaks the core's 2% row and eats the amplitude margin
+     - Ron at most 110 ohm at ss_cold and at ss_hot, tau at most 1.1 ns.
+     - bootswitch Ron bench at ss_cold and ss_hot; tone at ss_hot. The core's own row (signoff/core.toml) waits for the layout.
+   * - R7
+     - At cap low a fixed top-plate parasitic of 27 fF gave 2.7% of gain, and the plan had no noise line, so ff_hot reached about 4.1%.
+     - Puts amplitude at ff_hot on the edge of 4%
+     - Cp at most 25 fF at every corner, and a noise line of 0.6% at 3 sigma, estimated from .noise.
+     - tone at ff_hot. The model bench that prints Cp does not exist yet.
+   * - R8
+     - The clock gate for clkc loaded clk0 alone, and at ss_cold the extra 3.6 fF gave 27 to 67 ps of I versus Q edge skew against 20 ps.
+     - Up to 0.44% of amplitude margin
+     - clk0 and clk90 enter clkgate through identical buffers before any fan-out, with matched loads after them.
+     - clkgate block bench (I and Q sampling-edge difference at ss_cold).
+   * - R9
+     - The plan counted 10.5 periods for a conversion where its frame gave 11, and its decks needed about 65 CPU minutes.
+     - 42 ns of margin on conversion time; CI aim missed on 2 cores
+     - The sequencer now updates code and ``valid`` on the falling edge that reads the last decision, 10.5 periods after an I edge. Decks are kept at minimum length and the simulation rate is measured and recorded in the README.
+     - conversion_time row at every corner; CI wall time in the README.
+   * - C1
+     - While the switch tracks, the tone's current also flows through the DAC pull-ups to vref, so each pull-up's R times C adds to the input time constant. A cdac that only meets its 15 ns step could add about 2 ns and lose 9% of amplitude.
+     - Breaks amplitude at the slow corners
+     - The pull-ups' R times C is held to 0.5 ns at ss_cold, cap high, and added to the input RC budget.
+     - cdac tracking bench at ss_cold; tone at ss_cold and ss_hot.
+   * - C2
+     - Nothing told clkgate when a frame starts. A sequencer that drops ``arm`` at the end of each frame leaves ``track`` high through the idle time, the boost droops away, and the next burst's first I sample is wrong.
+     - Wrong first sample of every later burst, and a false flag
+     - ``arm`` is high in reset and idle and low only from the start of an active frame to 7.5 T, and ``track`` (or ``calsw``) rises when it falls.
+     - Built into the sequencer and clkgate. The logic bench check of the idle level does not exist yet.

@@ -1,0 +1,51 @@
+# tsusyncsampler
+
+tsusyncsampler is the response analyzer with which a mixed-signal SoC tests its own active-RC baseband filters. It samples the filter's 24 MHz test tone with the tone's own clock, once at 0 degrees (I) and once at 90 degrees (Q), so that each sample is a DC level that a slow SAR converter can digitise. The amplitude is sqrt(I^2 + Q^2) and the phase atan2(Q, I). The channel is transistor-level IP on SKY130 (sky130A, 1.8 V devices) and runs from 1.6 to 1.95 V and from -40 to 105 C.
+
+```
+ inp --500R-->|bootswitch P|--topp--+--[cdac P: 256..1 units + dummy, lvt pull-ups on vref]
+              |            |        |
+ inn --500R-->|bootswitch N|--topn--+--[cdac N]
+                  ^ track           |  ^ calsw
+   clk0,clk90 -->[clkgate]--track   |  [cmgen: res_high_po divider 0.8 -> 0.5 V, cal switches]
+                          --calsw   |
+                          --clkc -->+--> comparator (lvt PMOS dynamic preamp, StrongARM, SR latch)
+                  ^ arm, phase, cal, compen                                   |
+ start, rst_n --> sequencer (SystemVerilog, d_cosim) <------------------------+
+                  --> code[10:0], valid, q, cal, flag, busy
+```
+
+Constant-VGS bootstrapped NMOS switches track the tone for eight periods and open on the eighth rising edge of clk0 (I) or clk90 (Q). A 10-bit top-plate-sampled array of cap_mim_m3_1, about 1.36 pF a side with monotonic switching, converts each sample with a 0.8 V reference, so full scale is +/-0.8 V differential and one LSB is 1.5625 mV. A frame is 20 periods. After reset the sequencer converts the common mode once and subtracts that code from every later one, and a start pulse runs a burst of four I/Q pairs with an instability check (a code that moves by more than 22 LSB from the same code of the previous pair raises `flag`).
+
+## Results
+
+Figures of the whole channel on transistors (schematic netlists, core not yet drawn), from the benches of `signoff/tsusyncsampler.toml`. RESULTS_TABLE
+
+## Running it
+
+A burst at the typical corner, printing I, Q and the amplitude of each pair:
+
+    make burst
+
+The tests, as CI runs them (build from source, the project's own tests, `signoff run` on every configuration, then the pending list):
+
+    bash .ci/run
+
+`make blocks CORNER=ss_cold` runs the block benches under bench/blocks/ at one corner.
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this design flow, which runs the benches over corners and mismatch and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons, and CI prints that list. Besides signoff the project needs ngspice 45 with XSPICE and d_cosim, Verilator, GNU make, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`.
+
+RATE_AND_CI
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| design/ | one SPICE subcircuit a block, channel.spice on top |
+| rtl/ | sequencer.sv and its d_cosim wrapper |
+| bench/ | channel benches and their figures (frames.py), block benches under blocks/ |
+| signoff/ | the locked limits, the configuration, the pending list |
+| tests/ | tests of frames.py, with their cases |
+| doc/ | design review table and design notes |
