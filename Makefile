@@ -25,11 +25,13 @@ $(COSIM): $(RTL)
 	sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' build/cosim/_obj_dir/outputs.h > build/cosim/outputs
 	cmp build/cosim/expected_outputs build/cosim/outputs || { echo "d_cosim output order changed"; exit 1; }
 
+# every block bench of every block configuration, at the corners in CORNERS
+CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+BENCH_NAMES = awk '/^\[\[/ { inside = ($$0 == "[[bench]]") } inside && /^name *=/ { gsub(/^name *= *"|"$$/, ""); print }'
+
 blocks:
 	for config in bench/blocks/*.toml; do \
-	  for bench in $$(sed -n 's/^name = "\([a-z0-9_]*\)"$$/\1/p' $$config); do \
-	    signoff sim $$config $$bench --corner $(CORNER) || exit 1; \
-	  done; \
+	  signoff sim -j 4 $$config $$($(BENCH_NAMES) $$config) --corner $(CORNERS) || exit 1; \
 	done
 
 burst: cosim

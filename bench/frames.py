@@ -164,7 +164,8 @@ def mismatch_figures(found, lsb):
 
 
 def log_values(path, names):
-    """The last value of each 'name = number' line of an ngspice log."""
+    """The first value of each 'name = number' line of an ngspice log. ngspice measures
+    once more on the linearized plot, and the first value comes from the real time steps."""
     try:
         text = open(path, errors="replace").read()
     except OSError as error:
@@ -175,9 +176,9 @@ def log_values(path, names):
         if not matches:
             raise MeasureError(f"{path} has no line '{name} = number'")
         try:
-            values[name] = float(matches[-1])
+            values[name] = float(matches[0])
         except ValueError:
-            raise MeasureError(f"{path}: {name} is not a number: {matches[-1]}") from None
+            raise MeasureError(f"{path}: {name} is not a number: {matches[0]}") from None
     return values
 
 

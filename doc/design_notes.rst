@@ -21,6 +21,39 @@ Comparison in the control language
 Raw offset
    The kit gives the lvt PMOS about 10.9 mV um of threshold mismatch, so the 6 um^2 input devices leave about 7 mV rms of raw offset. We kept the area, because 26 um^2 a side would add about 30 fF to each top plate against the 25 fF budget, and the offset is calibrated out.
 
+Bootstrapped switch
+-------------------
+
+Leaking boost
+   A pgate pull-up gated by track saw a source-gate voltage equal to the input while tracking and leaked, so the boosted gate drooped 120 mV at ff_hot. pgate is now released to vdd and never to the top plate, and the droop is about 1 mV.
+
+Bottom plate released at the wrong time
+   Delaying the bottom-plate pull-down by 0.5 ns left the bootstrap capacitor's top at vin plus the boost while the gate was already grounded, 0.45 V over the device-voltage limit. Pulling down on trackb itself dragged the input and cost 0.7% of differential gain. Two small inverters and 9 fF now delay it by 100 to 260 ps, and the gain error is 0.02% at tt.
+
+Kick at turn-on
+   Charging the gate fast kicked the bottom plate to -0.25 V. A current-starved late signal now holds the bottom plate for 0.7 to 2.8 ns after track rises, and the start device is weak and long.
+
+Delay stages outside the rails
+   Long-channel delay inverters injected charge that pushed their nodes 0.1 V outside the rails. Current-starved stages whose long device has a fixed gate, with 9 fF loads, replaced them. A 9 fF capacitor on pgate also removed a 0.15 V spike above vdd from its release device.
+
+Load on the input node
+   An extra 53 fF on the bottom plate loaded the input and raised the tracking time constant to 1.11 ns against 1.1 ns, so it was taken out.
+
+Clock gate
+----------
+
+Skew from one NAND
+   A single NAND as the I and Q merge gave 13 ps of skew at ss_cold from its stack's inner node. Two NANDs in parallel with swapped inputs give each path one top and one bottom device, and the skew is below 0.1 ps.
+
+Phase change while armed
+   A phase change while arm was high could glitch track through the select gates. A latch that is transparent only while arm is low now holds phase.
+
+Slow comparator clock
+   clkc rose in 1.1 ns at ss_cold straight from the clock-gate cell. A clkbuf_2 after it gives 0.56 ns.
+
+Measures after a control block
+   ``.meas ... param=`` lines gave no value in decks that also run from a ``.control`` block, so the block benches compute their derived figures inside ``.control``.
+
 Array and common mode
 ---------------------
 
@@ -40,4 +73,7 @@ Two output vectors in d_cosim
    The sequencer has 37 outputs, more than one 32-bit vector of the Verilator shim can carry, so the wrapper has two. d_cosim's third bracket holds inouts, so both vectors go in the second bracket, narrower first, as Verilator orders them. The Makefile checks that order in the generated outputs.h.
 
 Wrong decisions near the end of a conversion
-   With trapezoidal integration the first whole-channel run converted 0 V with a residual of 3 LSB at tt. The held differences were right to a few uV, yet the comparator decided 1.5 mV the wrong way at the last bit in both the calibration and the sample frame. The ringing described above on the floating plates caused it, and with ``method=gear`` the same run gave codes of 512 and 511.
+   With trapezoidal integration the first whole-channel run converted 0 V with a residual of 3 LSB at tt. The held differences were right to a few uV, yet the comparator decided 1.5 mV the wrong way at the last bit, in opposite directions in the calibration and the sample frame. With ``method=gear`` the same run gave codes of 512 and 511, so we put it down to the ringing described above.
+
+Power measure on a linearized plot
+   ngspice printed every measure of the power deck twice, once more after ``linearize`` in the control block, and the two differed in the fifth digit. We take the first, made on the real time steps. The first power run also used ``par()`` expressions, whose vectors ``.save`` had dropped. The power deck now integrates the supply currents alone, frames.py reads the first value of each measure, and it multiplies by the corner's voltages.

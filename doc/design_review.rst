@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
      - At cap low a fixed top-plate parasitic of 27 fF gave 2.7% of gain, and the plan had no noise line, so ff_hot reached about 4.1%.
      - Puts amplitude at ff_hot on the edge of 4%
      - Cp at most 25 fF at every corner, and a noise line of 0.6% at 3 sigma, estimated from .noise.
-     - tone at ff_hot. The model bench that prints Cp does not exist yet.
+     - tone at ff_hot. The model bench that prints Cp does not exist yet, and the blocks' own figures add up to about 37 fF, which stands in signoff/pending.
    * - R8
      - The clock gate for clkc loaded clk0 alone, and at ss_cold the extra 3.6 fF gave 27 to 67 ps of I versus Q edge skew against 20 ps.
      - Up to 0.44% of amplitude margin

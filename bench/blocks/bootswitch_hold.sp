@@ -1,5 +1,4 @@
 bootswitch: plate hold and top-plate load with the switch open
-.option num_threads=1
 
 * supplies
 vdd vdd 0 {vdd}
@@ -9,6 +8,7 @@ vlogic logic 0 {vdd}
 vsignal signal 0 pwl(0 0.125 50n 0.125 51n 0.8)
 rsource signal in 500
 xdut in out track vdd 0 bootswitch
+* array, and 20 fF of estimated wire and comparator input
 xarray out 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=512 m=512
 cwire out 0 20f
 vtrack trackin 0 pulse(0 {vdd} 5n 0.1n 0.1n 40n 800n)
@@ -23,6 +23,7 @@ vopen open 0 0
 .save v(in) v(out) i(vplate)
 
 .control
+set num_threads=1
 op
 ac lin 1 1meg 1meg
 let out_ff = -imag(i(vplate)) / (2 * pi * 1e6) * 1e15

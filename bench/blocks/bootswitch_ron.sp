@@ -1,5 +1,4 @@
 bootswitch: on-resistance at 0.7 V and settling through the source impedance
-.option num_threads=1
 
 * supplies
 vdd vdd 0 {vdd}
@@ -10,6 +9,7 @@ xdrive trackin 0 0 logic logic track sky130_fd_sc_hd__buf_2
 * on-resistance: 0.7 V at the input, a small current drawn from the plate
 vinput input 0 0.7
 xdut input plate track vdd 0 bootswitch
+* array, and 20 fF of estimated wire and comparator input
 xarray plate 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=512 m=512
 cwire plate 0 20f
 rprobe plate probe 2k
@@ -25,6 +25,7 @@ cwires out 0 20f
 .save v(plate) v(out) v(xdut.gate)
 
 .control
+set num_threads=1
 tran 10p 70n
 meas tran plate_end find v(plate) at=38n
 meas tran gate_end find v(xdut.gate) at=38n

@@ -1,5 +1,4 @@
 bootswitch: boost droop, gate fall and device voltages over one tracking window
-.option num_threads=1
 
 * supplies
 vdd vdd 0 {vdd}
@@ -13,6 +12,7 @@ rsourcen tonen inn 500
 
 * switches and arrays
 xdut in out track vdd 0 bootswitch
+* array, and 20 fF of estimated wire and comparator input
 xarray out 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=512 m=512
 cwire out 0 20f
 xother inn outn track vdd 0 bootswitch
@@ -24,12 +24,13 @@ vtrack trackin 0 pulse(0 {vdd} 20n 0.1n 0.1n 344n 800n)
 xdrive trackin 0 0 logic logic track sky130_fd_sc_hd__buf_2
 
 .tran 20p 380n
-.save v(in) v(inn) v(out) v(outn) v(track) v(vdd) v(xdut.bottom) v(xdut.gate) v(xdut.late) 
-+ v(xdut.late1) v(xdut.mid) v(xdut.pgate) v(xdut.slow) v(xdut.top) v(xdut.trackb) 
-+ v(xother.bottom) v(xother.gate) v(xother.late) v(xother.late1) v(xother.mid) v(xother.pgate) 
-+ v(xother.slow) v(xother.top) v(xother.trackb)
+.save v(in) v(inn) v(out) v(outn) v(track) v(vdd) v(xdut.bottom) v(xdut.gate) v(xdut.lag) 
++ v(xdut.late) v(xdut.late1) v(xdut.mid) v(xdut.pgate) v(xdut.pull) v(xdut.slow) v(xdut.top) 
++ v(xdut.trackb) v(xother.bottom) v(xother.gate) v(xother.lag) v(xother.late) v(xother.late1) 
++ v(xother.mid) v(xother.pgate) v(xother.pull) v(xother.slow) v(xother.top) v(xother.trackb)
 
 .control
+set num_threads=1
 run
 
 * boost over the second and the last period of the window
@@ -56,9 +57,9 @@ let span = abs(v(xdut.bottom) - v(xdut.late))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.bottom) - v(xdut.pgate))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.bottom) - v(track))
+let span = abs(v(xdut.bottom) - v(xdut.pull))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.bottom) - v(xdut.trackb))
+let span = abs(v(xdut.bottom) - v(track))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.bottom) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
@@ -75,6 +76,14 @@ let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.gate) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(in) - v(out))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.lag) - v(xdut.pull))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.lag) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.lag) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.lag) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.late) - v(xdut.late1))
 let worst = (span gt worst) * span + (span le worst) * worst
@@ -101,6 +110,10 @@ let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.pgate) - v(track))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.pgate) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.pull) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.pull) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.slow) - v(xdut.trackb))
 let worst = (span gt worst) * span + (span le worst) * worst
@@ -130,9 +143,9 @@ let span = abs(v(xother.bottom) - v(xother.late))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.bottom) - v(xother.pgate))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(track))
+let span = abs(v(xother.bottom) - v(xother.pull))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(xother.trackb))
+let span = abs(v(xother.bottom) - v(track))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.bottom) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
@@ -149,6 +162,14 @@ let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.gate) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(inn) - v(outn))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.lag) - v(xother.pull))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.lag) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.lag) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.lag) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.late) - v(xother.late1))
 let worst = (span gt worst) * span + (span le worst) * worst
@@ -175,6 +196,10 @@ let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.pgate) - v(track))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.pgate) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pull) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pull) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.slow) - v(xother.trackb))
 let worst = (span gt worst) * span + (span le worst) * worst

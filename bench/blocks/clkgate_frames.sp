@@ -1,5 +1,4 @@
 clkgate: track, calsw and clkc over a calibration, an I and a Q frame, and supply power
-.option num_threads=1
 .param period=41.6667n
 .param first={4n+4*period}
 .param second={first+20*period}
@@ -45,6 +44,7 @@ xarrayn platen 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=512 m=512
 vcm cm 0 0.5
 xcmp cm calsw platep 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmn cm calsw platen 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* estimated wire on calsw, comparator clock input and wire on clkc
 ccalsw calsw 0 5f
 cclkc clkc 0 40f
 
@@ -52,6 +52,7 @@ cclkc clkc 0 40f
 .save v(clk0) v(clk90) v(track) v(calsw) v(clkc) v(vdd) i(vdd)
 
 .control
+set num_threads=1
 run
 let period = 41.6667e-9
 let first = 4e-9 + 4 * period

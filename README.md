@@ -31,7 +31,7 @@ The tests, as CI runs them (build from source, the project's own tests, `signoff
 
     bash .ci/run
 
-`make blocks CORNER=ss_cold` runs the block benches under bench/blocks/ at one corner.
+`make blocks` runs the block benches under bench/blocks/ at the four corners, and `make blocks CORNERS=ss_cold` at one.
 
 ## Tools
 
