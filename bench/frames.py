@@ -76,10 +76,10 @@ def signed_code(levels):
     return raw - (1 << len(levels)) if levels[0] else raw
 
 
-def conversions(table, logic_high):
+def conversions(table, supply):
     """One entry a valid pulse: kind (cal, i or q), code, sampling edge, valid edge and held voltage."""
     times = table["time"]
-    half = logic_high / 2
+    half = supply / 2
 
     def level(name, when):
         return int(value_at(times, column(table, name), when) > half)

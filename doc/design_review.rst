@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan added C1 and C2. Every fault below was fixed in the plan before design, and no limit was eased. The last column names the test or run that shows the fix holds, and says so plainly where that test does not exist yet.
+The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan added C1 and C2. The figures of the failing cases are the reviewers' own, worked by hand from the kit's model cards and Liberty tables, with the thresholds behind R2 and R3 checked by one ngspice operating point at ss and -40 C. Every fault below was fixed in the plan before design, and no limit was eased. The last column names the test or run that shows the fix holds, and says so plainly where that test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
      - While the switch tracks, the tone's current also flows through the DAC pull-ups to vref, so each pull-up's R times C adds to the input time constant. A cdac that only meets its 15 ns step could add about 2 ns and lose 9% of amplitude.
      - Breaks amplitude at the slow corners
      - The pull-ups' R times C is held to 0.5 ns at ss_cold, cap high, and added to the input RC budget.
-     - cdac tracking bench at ss_cold; tone at ss_cold and ss_hot.
+     - cdac_track block bench, with its row in bench/blocks/array.toml (0.35 ns for the pull-ups at ss_cold); tone at ss_cold and ss_hot.
    * - C2
      - Nothing told clkgate when a frame starts. A sequencer that drops ``arm`` at the end of each frame leaves ``track`` high through the idle time, the boost droops away, and the next burst's first I sample is wrong.
      - Wrong first sample of every later burst, and a false flag

@@ -19,7 +19,26 @@ Constant-VGS bootstrapped NMOS switches track the tone for eight periods and ope
 
 ## Results
 
-Figures of the whole channel on transistors (schematic netlists, core not yet drawn), from the benches of `signoff/tsusyncsampler.toml`. RESULTS_TABLE
+Figures of the whole channel on transistors, from schematic netlists with estimated wire loads, because the core is not drawn yet. Every figure below comes from the CI run of commit 398b08c (`bash .ci/run` on a clean clone, `signoff run signoff/tsusyncsampler.toml`). Mismatch rows are ten fixed-seed samples at 1.6 V, ss, -40 and 105 C.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Amplitude of the 24 MHz tone from I and Q (worst of two pairs) | +/-4 % | +1.73 % | -0.36 % | -0.36 % | +2.14 % |
+| Conversion finished after the sampling edge (worst of four) | 500 ns | 437.5 ns | 437.0 ns | 437.0 ns | 437.5 ns |
+| Flag on the settled tone, second pair | 0 | 0 | 0 | 0 | 0 |
+| Flag on the 24.3 MHz tone, second pair | 1 | 1 | 1 | 1 | 1 |
+| Residual code of 0 V after calibration | +/-1 LSB | 0 | 0 | -1 | +1 |
+| Raw offset before calibration | none | 0 | 0 | 0 | -1 |
+| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | 12.4 uW | | | |
+
+| Mismatch row (20 samples) | Limit | Range |
+|---|---|---|
+| Residual code of 0 V | +/-1 LSB | 0 in every sample |
+| Code of +0.6 V against ideal | +/-4 % | +1.82 to +2.60 % |
+| Code of -0.6 V against ideal | +/-4 % | +1.30 to +2.08 % |
+| Raw offset | none | -8 to +9 LSB |
+
+The stretch row of 2% amplitude error is missed at ff_hot, where the top-plate parasitic gains most against the low-corner array. The gain of about +2% in the plus and minus codes matches the same parasitic, about 37 fF by the blocks' own figures, on the 1.77 pF array of the high cap corner. The model, the logic bench, the sequencer's flow and the drawn core are not built yet, so their rows stand open in signoff/pending and `signoff run` ends in SIGNOFF OPEN.
 
 ## Running it
 
@@ -37,7 +56,9 @@ The tests, as CI runs them (build from source, the project's own tests, `signoff
 
 The project needs `signoff`, the sign-off command of this design flow, which runs the benches over corners and mismatch and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons, and CI prints that list. Besides signoff the project needs ngspice 45 with XSPICE and d_cosim, Verilator, GNU make, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`.
 
-RATE_AND_CI
+## Run time
+
+The whole-channel decks simulate at 46 CPU seconds per simulated microsecond (tone at tt, 5.1 us in 237 s) to 71 (power, 9.5 us in 677 s), measured in the CI run of commit 398b08c with six single-threaded ngspice runs at once on 8 cores. That CI run took 1245 s of wall time. Its 33 simulations add up to 5760 s, so a 2-core machine would need about 50 minutes (an estimate, not run).
 
 ## Repository
 
