@@ -30,6 +30,7 @@ CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 BENCH_NAMES = awk '/^\[\[/ { inside = ($$0 == "[[bench]]") } inside && /^name *=/ { gsub(/^name *= *"|"$$/, ""); print }'
 
 blocks:
+	python3 bench/blocks/stress_pairs.py
 	for config in bench/blocks/*.toml; do \
 	  signoff sim -j 4 $$config $$($(BENCH_NAMES) $$config) --corner $(CORNERS) || exit 1; \
 	done

@@ -164,8 +164,8 @@ def mismatch_figures(found, lsb):
 
 
 def log_values(path, names):
-    """The first value of each 'name = number' line of an ngspice log. ngspice measures
-    once more on the linearized plot, and the first value comes from the real time steps."""
+    """The first value of each 'name = number' line of an ngspice log. The power deck's log
+    prints each measure twice, and the first comes before linearize, from the real time steps."""
     try:
         text = open(path, errors="replace").read()
     except OSError as error:

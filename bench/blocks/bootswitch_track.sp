@@ -24,10 +24,9 @@ vtrack trackin 0 pulse(0 {vdd} 20n 0.1n 0.1n 344n 800n)
 xdrive trackin 0 0 logic logic track sky130_fd_sc_hd__buf_2
 
 .tran 20p 380n
-.save v(in) v(inn) v(out) v(outn) v(track) v(vdd) v(xdut.bottom) v(xdut.gate) v(xdut.lag) 
-+ v(xdut.late) v(xdut.late1) v(xdut.mid) v(xdut.pgate) v(xdut.pull) v(xdut.slow) v(xdut.top) 
-+ v(xdut.trackb) v(xother.bottom) v(xother.gate) v(xother.lag) v(xother.late) v(xother.late1) 
-+ v(xother.mid) v(xother.pgate) v(xother.pull) v(xother.slow) v(xother.top) v(xother.trackb)
+* generated save, by bench/blocks/stress_pairs.py
+.save v(in) v(inn) v(out) v(outn) v(track) v(vdd) v(xdut.bottom) v(xdut.gate) v(xdut.lag) v(xdut.late) v(xdut.late1) v(xdut.mid) v(xdut.pgate) v(xdut.pull) v(xdut.slow) v(xdut.top) v(xdut.trackb) v(xother.bottom) v(xother.gate) v(xother.lag) v(xother.late) v(xother.late1) v(xother.mid) v(xother.pgate) v(xother.pull) v(xother.slow) v(xother.top) v(xother.trackb)
+* end of generated save
 
 .control
 set num_threads=1
@@ -49,35 +48,47 @@ let gate_fall_ps = gate_fall * 1e12
 print gate_fall_ps
 
 * largest voltage across any two terminals of any device, both switches
-let span = abs(v(xdut.bottom) - v(xdut.gate))
-let worst = span
-let span = abs(v(xdut.bottom) - v(in))
+* generated pairs, by bench/blocks/stress_pairs.py
+let worst = 0 * v(vdd)
+let span = abs(v(xdut.trackb) - v(track))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.bottom) - v(xdut.late))
+let span = abs(v(xdut.trackb) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.bottom) - v(xdut.pgate))
+let span = abs(v(track) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.bottom) - v(xdut.pull))
+let span = abs(v(xdut.trackb) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.bottom) - v(track))
+let span = abs(v(track) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.bottom) - 0)
+let span = abs(v(xdut.late1) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late1) - v(xdut.slow))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.trackb) - v(xdut.slow))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.slow) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.slow) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(vdd) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late1) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late) - v(xdut.late1))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late1) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.late) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(out) - v(xdut.gate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(out) - v(in))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.gate) - v(in))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.gate) - v(xdut.mid))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.gate) - v(out))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.gate) - v(xdut.pgate))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.gate) - v(xdut.top))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.gate) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(in) - v(out))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.lag) - v(xdut.pull))
+let span = abs(v(xdut.top) - v(xdut.bottom))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.lag) - v(xdut.trackb))
 let worst = (span gt worst) * span + (span le worst) * worst
@@ -85,85 +96,89 @@ let span = abs(v(xdut.lag) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.lag) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.late) - v(xdut.late1))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.late) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.late) - 0)
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.late1) - v(xdut.slow))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.late1) - v(xdut.trackb))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.late1) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.late1) - 0)
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.mid) - v(xdut.trackb))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.mid) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.mid) - 0)
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.pgate) - v(xdut.top))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.pgate) - v(track))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.pgate) - v(vdd))
+let span = abs(v(xdut.pull) - v(xdut.lag))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.pull) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.pull) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.slow) - v(xdut.trackb))
+let span = abs(v(xdut.bottom) - v(xdut.pull))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.slow) - v(vdd))
+let span = abs(v(xdut.bottom) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.slow) - 0)
+let span = abs(v(xdut.bottom) - v(xdut.late))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.top) - v(xdut.gate))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xdut.top) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(track) - v(xdut.trackb))
+let span = abs(v(xdut.gate) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(track) - v(vdd))
+let span = abs(v(xdut.gate) - v(xdut.pgate))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(track) - 0)
+let span = abs(v(xdut.gate) - v(xdut.top))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.trackb) - v(vdd))
+let span = abs(v(xdut.pgate) - v(xdut.top))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xdut.trackb) - 0)
+let span = abs(v(xdut.bottom) - v(xdut.gate))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(vdd) - 0)
+let span = abs(v(xdut.bottom) - v(in))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(xother.gate))
+let span = abs(v(xdut.pgate) - v(track))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(inn))
+let span = abs(v(xdut.pgate) - v(xdut.bottom))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(xother.late))
+let span = abs(v(track) - v(xdut.bottom))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(xother.pgate))
+let span = abs(v(xdut.pgate) - v(xdut.gate))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(xother.pull))
+let span = abs(v(xdut.gate) - v(xdut.bottom))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - v(track))
+let span = abs(v(xdut.pgate) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.bottom) - 0)
+let span = abs(v(xdut.pgate) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.gate) - v(xdut.mid))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(vdd) - v(xdut.mid))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.mid) - v(xdut.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xdut.mid) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.trackb) - v(track))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.trackb) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.trackb) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - v(xother.slow))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.trackb) - v(xother.slow))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.slow) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.slow) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late) - v(xother.late1))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late1) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.late) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(outn) - v(xother.gate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(outn) - v(inn))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.gate) - v(inn))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.gate) - v(xother.mid))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.gate) - v(outn))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.gate) - v(xother.pgate))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.gate) - v(xother.top))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.gate) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(inn) - v(outn))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.lag) - v(xother.pull))
+let span = abs(v(xother.top) - v(xother.bottom))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.lag) - v(xother.trackb))
 let worst = (span gt worst) * span + (span le worst) * worst
@@ -171,56 +186,57 @@ let span = abs(v(xother.lag) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.lag) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.late) - v(xother.late1))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.late) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.late) - 0)
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.late1) - v(xother.slow))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.late1) - v(xother.trackb))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.late1) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.late1) - 0)
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.mid) - v(xother.trackb))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.mid) - v(vdd))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.mid) - 0)
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.pgate) - v(xother.top))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.pgate) - v(track))
-let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.pgate) - v(vdd))
+let span = abs(v(xother.pull) - v(xother.lag))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.pull) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.pull) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.slow) - v(xother.trackb))
+let span = abs(v(xother.bottom) - v(xother.pull))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.slow) - v(vdd))
+let span = abs(v(xother.bottom) - 0)
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.slow) - 0)
+let span = abs(v(xother.bottom) - v(xother.late))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.top) - v(xother.gate))
 let worst = (span gt worst) * span + (span le worst) * worst
 let span = abs(v(xother.top) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(track) - v(xother.trackb))
+let span = abs(v(xother.gate) - v(vdd))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(track) - v(vdd))
+let span = abs(v(xother.gate) - v(xother.pgate))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(track) - 0)
+let span = abs(v(xother.gate) - v(xother.top))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.trackb) - v(vdd))
+let span = abs(v(xother.pgate) - v(xother.top))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(xother.trackb) - 0)
+let span = abs(v(xother.bottom) - v(xother.gate))
 let worst = (span gt worst) * span + (span le worst) * worst
-let span = abs(v(vdd) - 0)
+let span = abs(v(xother.bottom) - v(inn))
 let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - v(track))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - v(xother.bottom))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(track) - v(xother.bottom))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - v(xother.gate))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(xother.bottom))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - v(vdd))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.pgate) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.gate) - v(xother.mid))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(vdd) - v(xother.mid))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.mid) - v(xother.trackb))
+let worst = (span gt worst) * span + (span le worst) * worst
+let span = abs(v(xother.mid) - 0)
+let worst = (span gt worst) * span + (span le worst) * worst
+* end of generated pairs
 let stress_margin_mv = (v(vdd)[0] + 0.1 - vecmax(worst)) * 1000
 print stress_margin_mv
 .endc
