@@ -164,8 +164,8 @@ def mismatch_figures(found, lsb):
 
 
 def log_values(path, names):
-    """The first value of each 'name = number' line of an ngspice log. The power deck's log
-    prints each measure twice, and the first comes before linearize, from the real time steps."""
+    """The value of each 'name = number' line of an ngspice log. A measure printed twice means
+    that the deck simulated twice, so it fails."""
     try:
         text = open(path, errors="replace").read()
     except OSError as error:
@@ -173,8 +173,8 @@ def log_values(path, names):
     values = {}
     for name in names:
         matches = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not matches:
-            raise MeasureError(f"{path} has no line '{name} = number'")
+        if len(matches) != 1:
+            raise MeasureError(f"{path} has {len(matches)} lines '{name} = number', not one")
         try:
             values[name] = float(matches[0])
         except ValueError:

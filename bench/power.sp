@@ -9,11 +9,21 @@ tsusyncsampler power: calibration, one burst of four I/Q pairs, then 1 us idle
 
 * vdd and vrefcm count; vref and vddd do not. bench/frames.py turns charge and current into power.
 .save i(Vdd) i(Vrefcm)
-.meas tran vdd_charge integ i(Vdd) from={tburst} to={tidle}
-.meas tran refcm_charge integ i(Vrefcm) from={tburst} to={tidle}
-.meas tran vdd_idle_current avg i(Vdd) from={tidle + 200n} to={tstop}
-.meas tran refcm_idle_current avg i(Vrefcm) from={tidle + 200n} to={tstop}
+.csparam tburst = {tburst}
+.csparam tidle = {tidle}
+.csparam tquiet = {tidle + 200n}
+.csparam tstop = {tstop}
 
 .tran 0.5n {tstop}
 .include record.spice
+
+* Measures run in the control block, on the real time steps of the first plot. As .meas
+* lines beside the control-block run, batch mode would simulate the whole transient twice.
+.control
+setplot tran1
+meas tran vdd_charge integ i(Vdd) from=$&tburst to=$&tidle
+meas tran refcm_charge integ i(Vrefcm) from=$&tburst to=$&tidle
+meas tran vdd_idle_current avg i(Vdd) from=$&tquiet to=$&tstop
+meas tran refcm_idle_current avg i(Vrefcm) from=$&tquiet to=$&tstop
+.endc
 .end

@@ -149,8 +149,11 @@ def test_power_known_answer():
 
 def test_log_values(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("burst_energy        =  1.5e-10 from= 1e-06 to= 2e-06\nidle_power = 3e-06\nburst_energy = 1.4e-10\n")
+    log.write_text("burst_energy        =  1.5e-10 from= 1e-06 to= 2e-06\nidle_power = 3e-06\n")
     assert frames.log_values(str(log), ["burst_energy", "idle_power"]) == {"burst_energy": 1.5e-10, "idle_power": 3e-06}
+    log.write_text("burst_energy = 1.5e-10\nidle_power = 3e-06\nburst_energy = 1.4e-10\n")
+    with pytest.raises(frames.MeasureError):
+        frames.log_values(str(log), ["burst_energy"])
     log.write_text("idle_power = failed\n")
     with pytest.raises(frames.MeasureError):
         frames.log_values(str(log), ["idle_power"])
