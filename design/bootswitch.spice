@@ -11,7 +11,8 @@ xinvn trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 
 * late release of the bottom plate
 * A current-starved inverter into 9 fF keeps the bottom plate grounded for 0.7 ns (ff_hot) to
 * 2.8 ns (ss_cold) after track rises, until the gate has been charged from the top plate. The
-* starving device has a fixed gate, so it injects no charge of its own.
+* starving device has a fixed gate, so it injects no charge of its own. The falling edge is not
+* starved, so late also grounds the bottom plate soon after track falls.
 xslowp late1 trackb slow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xslow slow vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xslown late1 trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -29,16 +30,10 @@ xswitch out gate in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=0.58 as=0.87 p
 xboot top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bottom plate pull-down
-* Two small inverters and 9 fF hold it 100 ps (ff_hot) to 260 ps (ss_cold) behind trackb, after the
-* gate is below 1 V and the input device is off, so the falling bottom plate draws no charge from
-* the input. Pulling down on trackb itself cost 0.7% of differential gain at tt. Much later and
-* the top plate would stay at vin + boost while the gate reaches ground.
-xlagp lag trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlagn lag trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlagcap lag vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xpullp pull lag vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulln pull lag vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xbottom bottom pull vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One device, on the late node, so the bottom plate falls 150 ps (ff_hot) to 360 ps (ss_cold)
+* after track, once the gate is down and the top plate has followed it. A second, earlier
+* pull-down kicked the floating plates up through its gate overlap just as the gate reached
+* ground, and top minus gate went past vdd + 0.1 V at full-scale input.
 xhold bottom late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top plate recharge
@@ -64,8 +59,10 @@ xsoften pgate vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * gate discharge
 * The cascode on vdd keeps the discharge device within vdd while the gate sits at vin + vdd.
-* 6 um each gives a 45 to 60 ps gate fall, 90 to 10 percent.
-xcascode gate vdd mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The cascode is wider than the discharge device, so mid stays within vdd + 0.1 V of the gate
+* as it collapses, and the fast fall carries the top plate down with the gate through xtop.
+* Gate fall 45 to 60 ps, 90 to 10 percent.
+xcascode gate vdd mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdischarge mid trackb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends bootswitch

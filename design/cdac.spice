@@ -20,18 +20,20 @@ xbuf7 b7 vss vss vddd vddd g7 sky130_fd_sc_hd__buf_4
 xbuf6 b6 vss vss vddd vddd g6 sky130_fd_sc_hd__buf_2
 
 * Pull-ups are lvt devices in a well on vref. With only 0.8 V of gate drive the
-* channel resistance is about 26 kohm um at ss -40 C, so every width is set for
-* R x C of about 0.35 ns on its bit at cap high. Widths halve with the bit down to
-* the smallest binned width, where R x C is lower still.
-xp8 bp8 g8 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp7 bp7 g7 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp6 bp6 g6 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp5 bp5 b5 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp4 bp4 b4 vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp3 bp3 b3 vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 bp2 b2 vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 bp1 b1 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp0 bp0 b0 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* channel resistance is about 26 kohm um at ss -40 C. The tone's current flows through
+* them while tracking, so their R x C adds to the input time constant. One micron for
+* each unit cap gives about 0.09 ns on every bit at cap high. Widths halve with the bit,
+* in 8 um fingers. Each buffer above drives 32 um of gate per drive unit, as the
+* channel's buf_1 does for bit 5.
+xp8 bp8 g8 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp7 bp7 g7 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp6 bp6 g6 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp5 bp5 b5 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp4 bp4 b4 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp3 bp3 b3 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 bp2 b2 vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1 bp1 b1 vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp0 bp0 b0 vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pull-downs, about 0.86 kohm um at ss -40 C with vddd = 1.6 V, R x C near 0.2 ns there
 xn8 bp8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

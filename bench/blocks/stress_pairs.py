@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Rewrites the generated parts of bootswitch_track.sp: the saved nets, and the gate-source,
-gate-drain and drain-source voltage of every device (plate to plate for a capacitor) in both
-switches, from design/bootswitch.spice. Bulk junctions are left out, since reverse bias beyond
-vdd is allowed there."""
+gate-drain and drain-source voltage of every device (plate to plate for a capacitor) in every
+switch of the deck, from design/bootswitch.spice. Bulk junctions are left out, since reverse
+bias beyond vdd is allowed there."""
 
 import itertools
 import re
@@ -12,7 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CELL = ROOT / "design" / "bootswitch.spice"
 DECK = ROOT / "bench" / "blocks" / "bootswitch_track.sp"
-INSTANCES = {"xdut": {"in": "in", "out": "out"}, "xother": {"in": "inn", "out": "outn"}}
+INSTANCES = {
+    "xdut": {"in": "in", "out": "out"},
+    "xother": {"in": "inn", "out": "outn"},
+    "xhigh": {"in": "inh", "out": "outh", "track": "trackf"},
+    "xlow": {"in": "inl", "out": "outl", "track": "trackf"},
+}
 SHARED = {"track": "track", "vdd": "vdd", "vss": "0"}
 TERMINALS = {"cap_mim_m3_1": 2}
 MOS_TERMINALS = 3
@@ -44,7 +49,7 @@ def generated(text):
             nets += [name for name in probes if name != "0"]
             pairs += [pair for pair in itertools.combinations(dict.fromkeys(probes), 2)]
     pairs = list(dict.fromkeys(tuple(sorted(pair, key=lambda name: name == "0")) for pair in pairs))
-    save = ".save " + " ".join(dict.fromkeys(["v(in)", "v(inn)", "v(out)", "v(outn)"] + sorted(dict.fromkeys(nets))))
+    save = ".save " + " ".join(dict.fromkeys(["v(in)", "v(inn)", "v(out)", "v(outn)", "v(inh)", "v(inl)"] + sorted(dict.fromkeys(nets))))
     lines = ["let worst = 0 * v(vdd)"]
     for first, second in pairs:
         lines += [f"let span = abs({first} - {second})", "let worst = (span gt worst) * span + (span le worst) * worst"]
