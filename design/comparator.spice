@@ -2,22 +2,22 @@
 
 .subckt comparator_preamp inp inn clkb pre_p pre_n vdd vss
 
-* tail, long and narrow to limit the current to a few uA a side at ss_cold,
-* which keeps the pair in moderate inversion where gm/Id and the gain are high
+* tail, long and narrow to limit the current to about 8 uA a side at ss_cold
+* and 30 uA at ff_hot. The pair's gm/Id is then 12 and 5, so the noise binds at ff_hot.
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, four units a side for the common centroid
 * lvt because a plain pfet is below threshold at 0.6 V, 1.6 V and ss_cold.
-* We stop at 6 um2 a side to keep the plate load near 10 fF, which leaves an
-* offset of about 7 mV rms for the calibration to remove.
-xinp1 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinp2 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinp3 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinp4 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn1 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn2 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn3 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xinn4 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Units of 1 um at the minimum length hold the plate load within 4 fF with the
+* wires. The offset grows to about 14 mV rms, which the calibration removes.
+xinp1 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinp2 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinp3 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinp4 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn1 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn2 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn3 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn4 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output reset, small but clears the integrating capacitors in under 1 ns
 xrstp pre_p clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

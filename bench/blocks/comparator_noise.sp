@@ -27,12 +27,6 @@ xdut inp_t inn_t clk outp outn vdd 0 comparator
 xbufp outp 0 0 vdd vdd bufp sky130_fd_sc_hd__buf_2
 xbufn outn 0 0 vdd vdd bufn sky130_fd_sc_hd__buf_2
 
-* input capacitance in reset, as the plate sees it while tracking
-vcin src_c 0 dc {cm} ac 1
-rcin src_c inp_c 500
-vcinn inn_c 0 {cm}
-xcin inp_c inn_c 0 outp_c outn_c vdd 0 comparator
-
 * preamplifier at its evaluation bias, tail on
 vsig inp 0 dc {cm} ac 1
 vref inn 0 {cm}
@@ -52,14 +46,6 @@ let integration = min(tset, treset) - tstart
 let integration_ns = integration*1e9
 echo "integration_ns = $&integration_ns"
 set window = "$&integration"
-
-* input capacitance
-delete all
-save i(vcin)
-ac lin 1 10meg 10meg
-let cin_ff = -imag(i(vcin))/(2*pi*10meg)*1e15
-echo "cin_ff = $&cin_ff"
-alter vcin ac = 0
 
 * noise keeps its own spectra only
 delete all
