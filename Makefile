@@ -5,9 +5,9 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 COSIM := build/cosim/sequencer_cosim.so
 CORNER ?= tt
 
-.PHONY: all lint cosim blocks burst test signoff clean
+.PHONY: all lint cosim layout blocks crossed crossed-channel burst test signoff clean
 
-all: lint cosim
+all: lint cosim layout
 
 lint:
 	verilator --lint-only -Wall --top-module sequencer_cosim $(RTL)
@@ -25,15 +25,37 @@ $(COSIM): $(RTL)
 	sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' build/cosim/_obj_dir/outputs.h > build/cosim/outputs
 	cmp build/cosim/expected_outputs build/cosim/outputs || { echo "d_cosim output order changed"; exit 1; }
 
+# drawn core
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(wildcard layout/*.py)
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py $@
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
 # every block bench of every block configuration, at the corners in CORNERS
 CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 BENCH_NAMES = awk '/^\[\[/ { inside = ($$0 == "[[bench]]") } inside && /^name *=/ { gsub(/^name *= *"|"$$/, ""); print }'
 
 blocks:
 	python3 bench/blocks/stress_pairs.py
-	for config in bench/blocks/*.toml; do \
+	for config in $(filter-out bench/blocks/crossed.toml,$(wildcard bench/blocks/*.toml)); do \
 	  signoff sim -j 4 $$config $$($(BENCH_NAMES) $$config) --corner $(CORNERS) || exit 1; \
 	done
+
+# block benches at the crossings of the specification's ranges, run outside CI
+CROSSINGS = ss_cold_typical,ff_hot_low_supply,ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_high,fs_cold,sf_cold
+
+JOBS ?= 2
+
+crossed:
+	signoff sim -j $(JOBS) bench/blocks/crossed.toml $$($(BENCH_NAMES) bench/blocks/crossed.toml) --corner $(CROSSINGS)
+
+# twenty whole-channel runs, about ten CPU minutes each
+crossed-channel: cosim
+	signoff sim -j $(JOBS) bench/crossed_channel.toml mismatch
 
 burst: cosim
 	signoff sim signoff/tsusyncsampler.toml tone --corner $(CORNER)

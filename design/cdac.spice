@@ -50,7 +50,9 @@ xn0 bp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xdec vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=5 m=5
 
 * estimated wire loads until drawn
-cwtop top vss 4f
+* The top plate's 8 fF holds the array's own top-plate wiring and the route to the core's
+* plate port, so the cdac carries the whole wire share of the top-plate parasitic.
+cwtop top vss 8f
 cwb8 b8 vss 2f
 cwb7 b7 vss 2f
 cwb6 b6 vss 2f

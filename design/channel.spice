@@ -62,8 +62,6 @@ Xbufcal acal vss vss vddd vddd cal_drive sky130_fd_sc_hd__buf_1
 Xbufcompen acompen vss vss vddd vddd compen sky130_fd_sc_hd__buf_1
 
 * estimated wire loads between blocks
-Cwtopp topp vss 4f
-Cwtopn topn vss 4f
 Cwtrack track vss 10f
 Cwcalsw calsw vss 5f
 Cwclkc clkc vss 8f

@@ -23,10 +23,11 @@ xbuf calsw vss vss vdd vdd gate sky130_fd_sc_hd__buf_2
 
 * Calibration switches. Hold leakage stays in the pA range at ff 105 C even at minimum
 * length. vcm is still recovering when calsw falls and each plate lags it by Ron x C, so the
-* spread of Ron shows up as a plate difference. 2 um wide (1.5 kohm, 2.6 ns on one
-* array at ss -40 C) holds that to tens of uV.
-xswp topp gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn topn gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* spread of Ron shows up as a plate difference. Each switch's drain sits on a top plate, so
+* we keep them at 1 um: 94 uV of plate difference at worst (ss_hot), against 27 uV with
+* 2 um, for 0.8 fF less top-plate parasitic.
+xswp topp gate vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn topn gate vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads until drawn
 cwvcm vcm vss 10f

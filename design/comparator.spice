@@ -28,12 +28,6 @@ xrstn pre_n clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xcip pre_p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcin pre_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* estimated wire loads
-cinp inp vss 1f
-cinn inn vss 1f
-ctail tail vss 2f
-cprep pre_p vss 2f
-cpren pre_n vss 2f
 .ends comparator_preamp
 
 .subckt comparator inp inn clk outp outn vdd vss
@@ -82,15 +76,4 @@ xpp2 outp outn stackp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xpn1 outp reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cclkb clkb vss 2f
-csum sum vss 1f
-cxp x_p vss 1f
-cxn x_n vss 1f
-cset_b set_b vss 2f
-creset_b reset_b vss 2f
-cset set vss 1f
-creset reset vss 1f
-coutp outp vss 2f
-coutn outn vss 2f
 .ends comparator

@@ -5,9 +5,4 @@ Xswitchp inp topp track vdd vss bootswitch
 Xswitchn inn topn track vdd vss bootswitch
 Xcompare topp topn clkc outp outn vdd vss comparator
 
-* estimated wire loads until drawn
-Cwtopp topp vss 3f
-Cwtopn topn vss 3f
-Cwtrack track vss 4f
-Cwclkc clkc vss 3f
 .ends core
