@@ -17,6 +17,7 @@ P1 = 7250
 P1_TAP = 8550
 P2 = 9500
 P2_TAP = 11770
+TAIL = 10200
 
 # input pair: lines below, bottom row, channel, top row, lines above
 L3B, L2B, L1B = 12350, 12830, 13310
@@ -29,7 +30,7 @@ L1T, L2T, L3T = 18390, 18870, 19350
 TOP_TAP = 19795
 TOP = 20240
 
-# StrongARM cross-coupling between the N1 gates and the P1 gates
+# StrongARM cross-coupling between the N1 gates and the P1 gates, at mirrored heights
 CROSS_1 = 6035
 CROSS_2 = 6465
 # SR latch cross-coupling under the N2 row
@@ -42,6 +43,18 @@ M2 = 140
 
 def length(w, l, fingers):
     return (fingers + 1) * 290 + fingers * int(round(l * 1000))
+
+
+def sideways(canvas, x, y, kind, w, l):
+    """A one-finger MOSFET turned a quarter with its gate strapped at both ends, the diffusion's
+    lower-left corner at (x, y), source strip at the bottom and drain strip at the top."""
+    scratch = Canvas(canvas.layout, "comparator_sideways")
+    device = Mos(scratch, 0, 0, kind, w, l, gate="both", implant=False)
+    turn = db.Trans(db.Trans.R90, x + device.diff.height(), y)
+    for index in scratch.layers.values():
+        for shape in scratch.cell.shapes(index).each():
+            canvas.cell.shapes(index).insert(shape.box.transformed(turn))
+    canvas.layout.delete_cell(scratch.cell.cell_index())
 
 
 def draw(layout, labels=False):
@@ -109,12 +122,13 @@ def draw(layout, labels=False):
     mos(1, -585, N2 + 500, "n", 0.5, 0.15, 2)             # xclkn
     mos(1, -585, N1, "n", 2, 0.15, 2)                     # xsum
     mos(1, -585, P1, "p", 1, 0.15, 2, gate="bottom")      # xclkp
-    mos(1, -935, P2 + 1000, "p", 1, 0.5, gate="bottom")   # xtail
+    # xtail turned a quarter, so that it is symmetric about the axis
+    sideways(canvas, -500, TAIL, "p", 1, 0.5)
     for x in (-440, 440):
         down(1, x, N2 + 500, 300)
         down(1, x, N1, N1_TAP + 230)
         down(1, x, P1 + 1000, P1_TAP + 60)
-    down(1, -790, P2 + 2000, P2_TAP + 60)
+    li(1, -85, P1_TAP + 230, 85, TAIL + 145)
 
     # latch rows, one side each
     for s in (1, -1):
@@ -145,11 +159,15 @@ def draw(layout, labels=False):
     # clocks
     net(1, [(-220, 2355), (220, 2355)], 0)
     net(1, [(-220, 5605), (220, 5605)], 0)
+    # The reset_b and set_b crossings sit between this line and the P1 gate line. Widened to
+    # match that line, it gives both crossings the same coupling to clk.
+    canvas.wire("met1", [(-1500, 5605), (1500, 5605)], M1)
     net(1, [(-2220, 6895), (-220, 6895), (220, 6895), (2220, 6895)], 0)
     canvas.wire("met2", [(0, 0), (0, 6895)], M2)
-    net(1, [(0, 1750), (0, 7500), (-395, 10145)], -500)
-    net(1, [(-3370, 4605), (3370, 4605)], -500)
-    canvas.wire("met2", [(-500, 1750), (-500, 10145)], M2)
+    # clkb in two mirrored trunks
+    for s in (1, -1):
+        net(s, [(0, 1750), (0, 7500), (-855, TAIL + 540)], -500)
+        net(s, [(-3370, 4605)], -500)
 
     # StrongARM
     net(1, [(-2590, 3650), (0, 3650), (2590, 3650)])                       # sum
@@ -177,7 +195,7 @@ def draw(layout, labels=False):
         canvas.wire("met2", [(port, 0), (port, cross)], M2)
 
     # preamplifier tail
-    net(1, [(0, 11000)], 0, rails=(L1B, L1T))
+    net(1, [(0, TAIL + 935)], 0, rails=(L1B, L1T))
 
     # integrating capacitors, top plate on pre_p / pre_n
     for s in (1, -1):
