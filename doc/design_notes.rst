@@ -10,7 +10,13 @@ NAND latch loading
    The first cut decided a 0.4 mV input the wrong way at tt (comparator_decide). The NAND SR latch loaded the two StrongARM outputs differently in its two states, which gave a 0.9 mV offset that followed the previous decision. Inverters between the latches and a NOR SR latch brought it below 1 uV.
 
 Preamplifier without gain
-   A 4 um tail and no integrating capacitor let the preamplifier outputs reach vdd in about 0.3 ns with little gain. A narrow 1/0.5 tail keeps the input pair in moderate inversion, and 34 fF MIM integrating capacitors set the noise to 0.24 mV at ff_hot (comparator_noise, an estimate from .noise).
+   A 4 um tail and no integrating capacitor let the preamplifier outputs reach vdd in about 0.3 ns with little gain. A narrow 1/0.5 tail limits the current to about 8 uA a side at ss_cold and 30 uA at ff_hot, and 34 fF MIM integrating capacitors set the noise to 0.32 mV at ff_hot with the present input pair (comparator_noise, an estimate from .noise).
+
+Input pair too large for the top plates
+   The 3 x 0.5 um units loaded each plate with 10.2 fF in reset (11.2 fF at ss_cold), a third of the top-plate parasitic. Units of 1 x 0.35 um bring the reset-state load to 3.5 fF at worst (comparator_plate, ss_cold), the state that sets the converter's gain, since every DAC step happens with the comparator in reset. The raw offset grows from 7.1 to 13.5 mV rms (comparator_offset, ten samples at tt), which the calibration removes. Note that the offset also moves by up to 3.7 mV (2.4 LSB) between a 0.5 V and a 0.1 V common mode in one of those samples, which the calibration does not remove. Decision time is 6.05 ns at ss_cold and noise 0.32 mV at ff_hot.
+
+First move of the latch not found
+   The plate-load bench first took the earlier of the two regeneration nodes' 0.9 vdd crossings. At ss_cold with 5 mV of input the winning node never crosses, so the measure failed. The bench now takes the point-by-point minimum of both nodes.
 
 Empty noise result
    Under KLU, ``.noise`` printed an empty result, and a ``.save`` line aborted it with "no data saved". The noise deck sets ``.option sparse`` and saves from inside ``.control`` after ``delete all``.
@@ -24,6 +30,11 @@ Raw offset
 Bootstrapped switch
 -------------------
 
+Overstress at the release, full-scale input
+   With 0.9 V at the input and ss_cold, the top plate follows the gate down through the top device only until pgate rises, and stopped near 1.68 V with the gate at 0 V. The early bottom-plate pull-down then turned on, and its gate overlap kicked the floating top and bottom plates up by about 55 mV, so top minus gate peaked at 1.724 V against vdd + 0.1 V (bootswitch_track with a pair held at 0.9 and 0.1 V, stress margin -23.6 mV). The early pull-down and its delay chain are removed, the late pull-down alone grounds the bottom plate 150 ps (ff_hot) to 360 ps (ss_cold) after track falls, and the cascode (8 um) is wider than the discharge device (6 um), so the fast gate fall carries the top plate down with it. The margin is now 22.5 mV at ss_cold and 13.9 mV at ss, 1.95 V, -40 C, set by overshoot on logic nodes. Seven intermediate cuts (a smaller delay cap, no delay cap, narrower starving or discharge devices, a weaker track inverter) either missed the stress row or moved the held gain to -0.33 to +0.51 % at ff_hot.
+
+Pull-ups in the tracking path
+   While the switch tracks, the tone's current flows through the cdac's lvt pull-ups, which were sized for the MSB step alone (0.35 ns of R x C). With the real cdac on vref the input time constant was 1.317 ns at ss_hot. Pull-ups of 1 um per unit cap give 0.087 ns at ss_cold and a whole time constant of 1.117 ns at ss_cold and 1.142 ns at ss_hot (bootswitch_tau), at most 1.2 ns. The switch itself stays at 16 um, because 12 um gave 125 ohm at ss_hot.
 Leaking boost
    A pgate pull-up gated by track saw a source-gate voltage equal to the input while tracking and leaked, so the boosted gate drooped 120 mV at ff_hot (bootswitch_track). pgate is now released to vdd and never to the top plate, and the droop is about 1 mV.
 
@@ -77,3 +88,126 @@ Wrong decisions near the end of a conversion
 
 Power measure on a linearized plot
    ngspice printed every measure of the power deck twice, once more after ``linearize`` in the control block, and the two differed in the fifth digit. We take the first, made on the real time steps. The first power run also used ``par()`` expressions, whose vectors ``.save`` had dropped. The power deck now integrates the supply currents alone, frames.py reads the first value of each measure, and it multiplies by the corner's voltages.
+
+Drawn core
+----------
+
+The core is drawn by layout/core.py (run by ``make layout``), with the switch in layout/bootswitch.py, the comparator in layout/comparator.py and the transistors, taps and MIM caps in layout/devices.py. Figures below are from ``signoff run signoff/core.toml`` or ``signoff sim signoff/core.toml``, on the extracted netlist (capacitance only), unless a block's own scratch extraction is named.
+
+MIM bottom plates and met3
+   Magic treats any met3 edge within 1.34 um of a capm as unrelated metal unless it is the plate that surrounds the capm, and it wants via2 at least 0.1 um clear of the capm. The first drawings put contact tabs on the bottom plates and failed capm.11 and KLayout's m3 rules. Each bottom plate is now one solid met3 piece that runs past the capm to its contact row.
+
+Notches beside via pads
+   Via pads wider than their tracks left 25 nm notches (m1.2, m2.2) and some taps put their contacts off the 5 nm grid. Tracks are now as wide as the pads, and tap lengths are chosen on the contact pitch.
+
+Systematic offset from the StrongARM's routing
+   On the first extracted core the zero bench gave a residual of 3 LSB and a raw offset of -7 LSB at tt, against 0 and -1 on the schematic (``signoff sim signoff/tsusyncsampler.toml zero --corner tt``, with and without ``--schematic``). The comparator's extraction showed reset_b and set_b with 0.42 and 0.83 fF to clk and 0.94 and 0.28 fF to clkb, because the cross-coupled nets crossed at two heights beside a clk line on one side only, and the clkb trunk ran off the axis. Each clock edge kicked the regeneration nodes apart before they regenerated. A copy of the extracted netlist with just those four capacitors made equal gave a residual of 0 and a raw offset of -1 LSB, which confirmed the cause. The clkb trunk is now two mirrored trunks, the tail device sits on the axis, and the clk line runs equally on both sides of the crossing (0.001 fF apart). The channel then gives a residual of 0 and a raw offset of 0 at tt on the extracted core. The SR latch's outputs are still not mirror images (2.97 against 2.12 fF to vss), which moves no figure because they come after the decision.
+
+Input against the plate in the switch
+   Full met1 straps on neighbouring source and drain strips, 0.21 um apart, put 2.77 fF between the switch's input and its plate (the bootswitch cell's own extraction). That is top-plate parasitic, because the input is driven through 500 ohm, and it feeds the moving tone onto the held plate. The plate strips now use four contact pads and a narrow met2 strap, which gives 2.12 fF at the same strip resistance. The device and its li strips alone extract 1.15 fF, so metal on both sides cannot go much lower.
+
+Top-plate parasitic
+   The plate_parasitic row of signoff/core.toml (at most 25 fF per side) is missed. The plate_load bench drives each pair of plates in antiphase, so a capacitor between them counts twice, as it does in the converter's differential steps. The attempts, each measured by that bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Cp at tt / worst corner (fF)
+        - Run
+      * - 0
+        - First channel, blocks' own figures (switch 12, comparator 11, cmgen 4, wires 11)
+        - about 37
+        - design review of the first channel
+      * - 1
+        - Comparator input pair of 1 x 0.35 um units, first drawn core
+        - 29.6 / 30.6 (ss_hot)
+        - ``signoff run signoff/core.toml``, first layout
+      * - 2
+        - cmgen switches of 1 um against 2 um (plate match 94 uV against 27 uV at ss_hot, cmgen_settle, ten samples)
+        - 28.8 at tt
+        - ``signoff sim signoff/core.toml plate_load --corner tt``
+      * - 3
+        - Switch plate strips on pads (input to plate 2.77 to 2.12 fF) and the comparator's input lines re-routed (their cost 3.30 to 3.06 fF)
+        - 28.1 / 29.1 (ss_hot)
+        - ``signoff sim signoff/core.toml plate_load hold --corner tt,ss_hot``
+
+   The best figure, 28.1 fF at tt and 29.1 fF at ss_hot, splits into about 17.4 fF for the extracted core, 2.8 fF for cmgen and 8 fF for the cdac's top-plate wiring estimate. Of the core's share, about 10 fF is the main switch's drain and gate overlap, which its Ron sets: 12 um instead of 16 um gave 125 ohm at ss_hot against the 110 ohm limit. What is left would need the top-plate route estimate replaced by a drawn array, or a smaller switch paired with a stronger boost, which the device-voltage rule does not allow. The channel's rows still hold with this parasitic, and the row stays open in signoff/pending.
+
+Usable input range
+   The corrected code saturates when the raw code reaches 0 or 1023, so an input on the side of the raw offset d (in LSB) saturates at (511 - |d|) LSB divided by the gain (1 + Cp/C_array). With the raw offset of the new input pair (13.5 mV rms, so about 26 LSB at three sigma, comparator_offset at tt) and Cp of 29 fF on the 1.018 pF cap-low array (a gain of +2.9%), the worst side saturates at (511 - 26) x 1.5625 mV / 1.029, about 0.74 V differential. With no offset on the cap-high array it is 0.79 V. We therefore state +/-0.73 V as the usable range. This is an estimate from the block figures named here, not a measurement of saturation, which waits for the model.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at eight crossings of the specification's ranges, outside CI (``make crossed``, bench/blocks/crossed.toml, schematics). The switch's stress bench (full scale) and its time constant with the real cdac were added to the switch's row. clkgate's figures are from the first pass (clkgate has not changed since), the others from the second pass on the final blocks. Every row was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ron (ohm) / tau with cdac (ns)
+     - Stress margin (mV)
+     - Decision (ns)
+     - MSB settle (ns)
+     - vcm error (mV) / plate match (uV)
+     - I/Q skew (ps)
+   * - ss, 1.6 V, -40 C, typical passives
+     - 68.3 / 0.866
+     - 22.5
+     - 5.03
+     - 1.79
+     - 0.50 / 19.9
+     - 0.034
+   * - ff, 1.6 V, 105 C, low
+     - 78.3 / 0.637
+     - 25.9
+     - 2.41
+     - 1.82
+     - 0.03 / 32.3
+     - 0.031
+   * - ss, 1.6 V, -40 C, low
+     - 70.9 / 0.658
+     - 22.5
+     - 4.52
+     - 2.19
+     - 0.06 / 28.4
+     - 0.034
+   * - ss, 1.6 V, 105 C, low
+     - 102.0 / 0.674
+     - 19.8
+     - 3.28
+     - 1.79
+     - 0.06 / 28.5
+     - 0.012
+   * - ff, 1.95 V, -40 C, high
+     - 36.4 / 1.020
+     - 19.7
+     - 1.76
+     - 1.02
+     - 4.39 / 19.0
+     - 0.048
+   * - ff, 1.95 V, 105 C, high
+     - 59.0 / 1.060
+     - 21.3
+     - 1.73
+     - 1.86
+     - 6.09 / 17.1
+     - 0.074
+   * - fs, 1.6 V, -40 C
+     - 65.1 / 0.826
+     - 20.0
+     - 3.58
+     - 1.98
+     - 0.50 / 19.8
+     - 0.044
+   * - sf, 1.6 V, -40 C
+     - 55.6 / 0.870
+     - 22.5
+     - 5.12
+     - 2.47
+     - 0.51 / 27.8
+     - 0.026
+
+The limits are 110 ohm and 1.2 ns, a margin of at least 0 mV, 12 ns, 15 ns, 10 mV and 100 uV, and 20 ps. The closest are Ron at ss, 105 C with low passives and the time constant at ff with high passives, where the cap-high array meets a fast switch.

@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
      - Ron was held only at ss_cold, so at ss_hot with the cap-high array tau reached 1.37 ns and RC alone lost 2.05%.
      - Breaks the core's 2% row and eats the amplitude margin
      - Ron at most 110 ohm at ss_cold and at ss_hot, tau at most 1.1 ns.
-     - bootswitch Ron bench at ss_cold and ss_hot; tone at ss_hot. The core's own row (signoff/core.toml) waits for the layout.
+     - bootswitch Ron bench at ss_cold and ss_hot; tone at ss_hot; the held-tone row of signoff/core.toml on the extracted core at every corner.
    * - R7
      - At cap low a fixed top-plate parasitic of 27 fF gave 2.7% of gain, and the plan had no noise line, so ff_hot reached about 4.1%.
      - Puts amplitude at ff_hot on the edge of 4%
      - Cp at most 25 fF at every corner, and a noise line of 0.6% at 3 sigma, estimated from .noise.
-     - tone at ff_hot. The model bench that prints Cp does not exist yet, and the blocks' own figures add up to about 37 fF, which stands in signoff/pending.
+     - tone at ff_hot; the plate_parasitic row of signoff/core.toml prints Cp by block on the extracted core at every corner (28.1 to 29.1 fF, missed, in signoff/pending). The model bench that prints Cp does not exist yet. The noise estimate is comparator_noise (0.32 mV at ff_hot, from .noise).
    * - R8
      - The clock gate for clkc loaded clk0 alone, and at ss_cold the extra 3.6 fF gave 27 to 67 ps of I versus Q edge skew against 20 ps.
      - Up to 0.44% of amplitude margin
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
      - While the switch tracks, the tone's current also flows through the DAC pull-ups to vref, so each pull-up's R times C adds to the input time constant. A cdac that only meets its 15 ns step could add about 2 ns and lose 9% of amplitude.
      - Breaks amplitude at the slow corners
      - The pull-ups' R times C is held to 0.5 ns at ss_cold, cap high, and added to the input RC budget.
-     - cdac_track block bench, with its row in bench/blocks/array.toml (0.35 ns for the pull-ups at ss_cold); tone at ss_cold and ss_hot.
+     - cdac_track block bench, with its rows in bench/blocks/array.toml (0.087 ns for the pull-ups at ss_cold since D1); tone at ss_cold and ss_hot.
    * - C2
      - Nothing told clkgate when a frame starts. A sequencer that drops ``arm`` at the end of each frame leaves ``track`` high through the idle time, the boost droops away, and the next burst's first I sample is wrong.
      - Wrong first sample of every later burst, and a false flag

@@ -47,6 +47,19 @@ def vertical(canvas, x, y1, y2, layer="met2", width=200):
     canvas.wire(layer, [(x, y1), (x, y2)], width)
 
 
+def inverter(canvas, n, p, gate_x, line):
+    """Gates joined on met2 at gate_x, both drains brought to the met1 line at height line."""
+    low = stub(canvas, n.gate_pads[0], gate_x)
+    stub(canvas, p.gate_pads[0], gate_x)
+    vertical(canvas, gate_x, low, middle(p.gate_pads[0]))
+    drain = centre(n.drains[0])
+    canvas.via(drain, 1810, "li", "met2")
+    vertical(canvas, drain, 1810, line)
+    drain = centre(p.drains[0])
+    canvas.via(drain, 13790, "li", "met2")
+    vertical(canvas, drain, line, 13790)
+
+
 def horizontal(canvas, y, x1, x2, layer="met1", width=300):
     canvas.wire(layer, [(x1, y), (x2, y)], width)
 
@@ -127,25 +140,9 @@ def draw(layout, labels=False):
     vertical(c, drain, 12300, TRACKB)
 
     # late release chain
-    y = stub(c, slown.gate_pads[0], 2450)
-    stub(c, slowp.gate_pads[0], 2450)
-    vertical(c, 2450, y, middle(slowp.gate_pads[0]))
-    drain = centre(slown.drains[0])
-    c.via(drain, 1810, "li", "met2")
-    vertical(c, drain, 1810, LATE1)
-    drain = centre(slowp.drains[0])
-    c.via(drain, 13790, "li", "met2")
-    vertical(c, drain, LATE1, 13790)
+    inverter(c, slown, slowp, 2450, LATE1)
     c.box("li", slow.drains[0].left, P_TOP - 170, slowp.sources[0].right, P_TOP + 170)
-    y = stub(c, laten.gate_pads[0], 4050)
-    stub(c, latep.gate_pads[0], 4050)
-    vertical(c, 4050, y, middle(latep.gate_pads[0]))
-    drain = centre(laten.drains[0])
-    c.via(drain, 1810, "li", "met2")
-    vertical(c, drain, 1810, LATE)
-    drain = centre(latep.drains[0])
-    c.via(drain, 13790, "li", "met2")
-    vertical(c, drain, LATE, 13790)
+    inverter(c, laten, latep, 4050, LATE)
     y = middle(hold.gate_pads[0])
     c.via(centre(hold.gate_pads[0]), y, "li", "met2")
     vertical(c, centre(hold.gate_pads[0]), y, LATE)
