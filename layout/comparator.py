@@ -19,16 +19,27 @@ P2 = 9500
 P2_TAP = 11770
 TAIL = 10200
 
+# input pair unit in um; the pair's rows, channel and lines follow from it
+PAIR_W = 2
+PAIR_L = 0.5
+UNIT_W = int(round(PAIR_W * 1000))
+UNIT_L = int(round(PAIR_L * 1000))
+
 # input pair: lines below, bottom row, channel, top row, lines above
 L3B, L2B, L1B = 12350, 12830, 13310
 ROW_B = 13600
+INN_LINE = ROW_B + UNIT_W + 860
+INP_LINE = INN_LINE + 740
+ROW_T = INP_LINE + 860
+L1T = ROW_T + UNIT_W + 330
+L2T, L3T = L1T + 480, L1T + 960
+TOP_TAP = L3T + 445
+TOP = TOP_TAP + 445
+
+# The core joins the plates to the input ports at these heights, so they stay put when the
+# pair grows, and short met2 drops at the edges bring the channel lines down to them.
 INN_Y = 15460
 INP_Y = 15980
-UPPER = 16200
-ROW_T = 17060
-L1T, L2T, L3T = 18390, 18870, 19350
-TOP_TAP = 19795
-TOP = 20240
 
 # StrongARM cross-coupling between the N1 gates and the P1 gates, at mirrored heights
 CROSS_1 = 6035
@@ -115,8 +126,6 @@ def draw(layout, labels=False):
     canvas.box("nsdm", -3860, N1 - 125, 3860, N1 + 2125)
     canvas.box("psdm", -3150, P1 - 125, 3150, P1 + 1125)
     canvas.box("psdm", -4060, P2 - 125, 4060, P2 + 2125)
-    canvas.box("psdm", -3030, ROW_B - 125, 3030, ROW_T + 1125)
-    canvas.box("lvtn", -3085, ROW_B - 180, 3085, ROW_T + 1180)
 
     # clock inverter and the axis devices
     mos(1, -585, N2 + 500, "n", 0.5, 0.15, 2)             # xclkn
@@ -227,69 +236,87 @@ def draw(layout, labels=False):
 
 def draw_pair(canvas):
     """Input pair: D [A B] [A B] D over D [B A] [B A] D, A on inp, each pair of units sharing the tail."""
-    # unit corners; every shared island is an A unit and a B unit 640 nm apart
-    units = (-1705, -1065, 135, 775)
+    pitch = 290 + UNIT_L                       # strip to strip
+    unit = 290 + pitch                         # one unit's diffusion
+    island = 290 + 2 * pitch                   # an A unit and a B unit on one tail strip
+    dummy = 135 + island + 270                 # inner corner of the right dummy
+    outer = dummy + unit
+    tap_x = outer + 545
+    jumper = dummy + 25
 
+    # unit corners, strip and gate centres of the right half; the left half mirrors them
+    corners = (-135 - island, -135 - island + pitch, 135, 135 + pitch)
+    strips = (280, 280 + pitch, 280 + 2 * pitch)
+    inner_gate = 135 + 290 + UNIT_L // 2
+    outer_gate = inner_gate + pitch
+    dummy_gate = dummy + 290 + UNIT_L // 2
+
+    canvas.box("psdm", -outer - 125, ROW_B - 125, outer + 125, ROW_T + UNIT_W + 125)
+    canvas.box("lvtn", -outer - 180, ROW_B - 180, outer + 180, ROW_T + UNIT_W + 180)
     for y, gate in ((ROW_T, "bottom"), (ROW_B, "top")):
-        for x0 in units:
-            Mos(canvas, x0, y, "p", 1, 0.35, lvt=True, gate=gate, implant=False)
-        for x0 in (-2905, 1975):
-            Mos(canvas, x0, y, "p", 1, 0.35, lvt=True, gate=gate, implant=False)
+        for x0 in corners + (-outer, dummy):
+            Mos(canvas, x0, y, "p", PAIR_W, PAIR_L, lvt=True, gate=gate, implant=False)
         # gate straps of a shared island sit 290 nm apart; one npc covers both
-        pad = y - 355 if gate == "bottom" else y + 1355
-        for x0 in (-1705, 135):
-            canvas.box("npc", x0 + 190, pad - 185, x0 + 1380, pad + 185)
+        pad = y - 355 if gate == "bottom" else y + UNIT_W + 355
+        for x0 in corners[0::2]:
+            canvas.box("npc", x0 + 190, pad - 185, x0 + 100 + 2 * pitch, pad + 185)
 
     # dummies tied to vdd through the well taps at the row ends
+    span = TOP_TAP - 295 - ROW_B
     for s in (1, -1):
         # ends short of the top tap so that the two contact grids stay apart
-        tap(canvas, s * 3450 - 145, ROW_B, 5.9, "n", vertical=True)
-        canvas.box("li", s * 3450 - 85, ROW_B + 5900, s * 3450 + 85, TOP_TAP + 100)
-        canvas.box("nsdm", s * 3450 - 270, ROW_B + 5900, s * 3450 + 270, TOP_TAP)
+        tap(canvas, s * tap_x - 145, ROW_B, span / 1000, "n", vertical=True)
+        canvas.box("li", s * tap_x - 85, ROW_B + span, s * tap_x + 85, TOP_TAP + 100)
+        canvas.box("nsdm", s * tap_x - 270, ROW_B + span, s * tap_x + 270, TOP_TAP)
         for y in (ROW_T, ROW_B):
-            canvas.box("li", s * 3450, y + 415, s * 2035, y + 585)
-        for y in (ROW_T - 355, ROW_B + 1355):
-            canvas.box("li", s * 3450, y - 85, s * 2440, y + 85)
+            middle = y + UNIT_W // 2
+            canvas.box("li", s * tap_x, middle - 85, s * (dummy + 60), middle + 85)
+        for y in (ROW_T - 355, ROW_B + UNIT_W + 355):
+            canvas.box("li", s * tap_x, y - 85, s * dummy_gate, y + 85)
 
     # gates: inp on the upper channel line, inn on the lower one
     # Wiring here loads the array's top plates, and inp to inn counts twice because the plates
     # move in antiphase. The channel is tall enough to keep each line clear of the other net's
     # gate pads, and only three stubs cross the other net's line, the fewest that this order
     # of gates allows.
-    top_pad, bottom_pad = ROW_T - 355, ROW_B + 1355
-    for x in (-1240, 600):               # inp, top row
-        canvas.box("li", x - 85, UPPER, x + 85, top_pad)
-        canvas.via(x, UPPER, "li", "met1")
-    canvas.box("li", -685, bottom_pad - 165, 85, bottom_pad + 5)      # inp, bottom row, under the tail trunk
-    canvas.box("li", -85, bottom_pad - 165, 85, UPPER)
-    canvas.via(0, UPPER, "li", "met1")
-    canvas.box("li", 1155, bottom_pad, 1325, UPPER)
-    canvas.via(1240, UPPER, "li", "met1")
-    for x in (-1240, 600):               # inn, bottom row
-        canvas.box("li", x - 85, bottom_pad, x + 85, INN_Y)
-        canvas.via(x, INN_Y, "li", "met1")
-    canvas.box("li", -685, INN_Y, -515, top_pad)                        # inn, top row
-    canvas.via(-600, INN_Y, "li", "met1")
-    canvas.box("li", 1155, top_pad - 5, 2085, top_pad + 165)            # inn, top row, stepped to the dummy
-    canvas.box("li", 1915, INN_Y, 2085, top_pad + 165)
-    canvas.via(2000, INN_Y, "li", "met1")
+    top_pad, bottom_pad = ROW_T - 355, ROW_B + UNIT_W + 355
+    for x in (-outer_gate, inner_gate):        # inp, top row
+        canvas.box("li", x - 85, INP_LINE, x + 85, top_pad)
+        canvas.via(x, INP_LINE, "li", "met1")
+    # inp, bottom row, under the tail trunk
+    canvas.box("li", -inner_gate - 85, bottom_pad - 165, 85, bottom_pad + 5)
+    canvas.box("li", -85, bottom_pad - 165, 85, INP_LINE)
+    canvas.via(0, INP_LINE, "li", "met1")
+    canvas.box("li", outer_gate - 85, bottom_pad, outer_gate + 85, INP_LINE)
+    canvas.via(outer_gate, INP_LINE, "li", "met1")
+    for x in (-outer_gate, inner_gate):        # inn, bottom row
+        canvas.box("li", x - 85, bottom_pad, x + 85, INN_LINE)
+        canvas.via(x, INN_LINE, "li", "met1")
+    canvas.box("li", -inner_gate - 85, INN_LINE, -inner_gate + 85, top_pad)     # inn, top row
+    canvas.via(-inner_gate, INN_LINE, "li", "met1")
+    # inn, top row, stepped to the dummy
+    canvas.box("li", outer_gate - 85, top_pad - 5, jumper + 85, top_pad + 165)
+    canvas.box("li", jumper - 85, INN_LINE, jumper + 85, top_pad + 165)
+    canvas.via(jumper, INN_LINE, "li", "met1")
 
     # lines out to the ports
-    canvas.wire("met1", [(-HALF + 180, UPPER), (1240, UPPER)], 140)
-    canvas.wire("met1", [(-1240, INN_Y), (HALF - 180, INN_Y)], 140)
-    canvas.via(-HALF + 180, UPPER, "met1", "met2")
-    canvas.wire("met2", [(-HALF + 180, UPPER), (-HALF + 180, INP_Y)], 140)
-    canvas.via(HALF - 180, INN_Y, "met1", "met2")
+    canvas.wire("met1", [(-HALF + 180, INP_LINE), (outer_gate, INP_LINE)], 140)
+    canvas.wire("met1", [(-outer_gate, INN_LINE), (HALF - 180, INN_LINE)], 140)
+    canvas.via(-HALF + 180, INP_LINE, "met1", "met2")
+    canvas.wire("met2", [(-HALF + 180, INP_LINE), (-HALF + 180, INP_Y)], 140)
+    canvas.via(HALF - 180, INN_LINE, "met1", "met2")
+    canvas.wire("met2", [(HALF - 180, INN_LINE), (HALF - 180, INN_Y)], 140)
 
     # sources and drains onto the lines above and below the rows
-    top = {-1560: L2T, -920: L1T, -280: L3T, 280: L2T, 920: L1T, 1560: L3T}
-    bottom = {-1560: L2B, -920: L1B, -280: L3B, 280: L2B, 920: L1B, 1560: L3B}
+    first, tail, last = strips
+    top = {-last: L2T, -tail: L1T, -first: L3T, first: L2T, tail: L1T, last: L3T}
+    bottom = {-last: L2B, -tail: L1B, -first: L3B, first: L2B, tail: L1B, last: L3B}
     for x, line in top.items():
-        canvas.box("li", x - 85, ROW_T + 1000, x + 85, line)
+        canvas.box("li", x - 85, ROW_T + UNIT_W, x + 85, line)
         canvas.via(x, line, "li", "met1")
     for x, line in bottom.items():
         canvas.box("li", x - 85, line, x + 85, ROW_B)
         canvas.via(x, line, "li", "met1")
-    for line, x1, x2 in ((L1T, -920, 920), (L2T, -4200, 280), (L3T, -280, 4200),
-                         (L1B, -920, 920), (L2B, -1560, 4200), (L3B, -4200, 1560)):
+    for line, x1, x2 in ((L1T, -tail, tail), (L2T, -4200, first), (L3T, -first, 4200),
+                         (L1B, -tail, tail), (L2B, -last, 4200), (L3B, -4200, last)):
         canvas.wire("met1", [(x1, line), (x2, line)], M1)

@@ -1,4 +1,4 @@
-tsusyncsampler core: the comparator decides 0.4 mV on floating plates within a clock phase
+tsusyncsampler core: the comparator decides one LSB on floating plates within a clock phase
 
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
@@ -13,7 +13,7 @@ Rhold source top 1G
 .ends plate
 
 * switches open, inputs on the common mode through 500 ohm, clkc through the channel's clock driver
-.subckt case outp outn clocksource vdd vbench cm=0.6 difference=0.4m
+.subckt case outp outn clocksource vdd vbench cm=0.6 difference=1.5625m
 Xplatep topp plate level={cm + difference/2}
 Xplaten topn plate level={cm - difference/2}
 Vinput input 0 0.5
@@ -27,8 +27,8 @@ Xbalance outn 0 0 vdd vdd balance sky130_fd_sc_hd__buf_2
 .ends case
 
 * each case starts with the latch holding the opposite decision
-Xhigh outp_high outn_high clocksource vdd vbench case cm=0.6 difference=0.4m
-Xlow outp_low outn_low clocksource vdd vbench case cm=0.6 difference=-0.4m
+Xhigh outp_high outn_high clocksource vdd vbench case cm=0.6 difference=1.5625m
+Xlow outp_low outn_low clocksource vdd vbench case cm=0.6 difference=-1.5625m
 .ic v(outp_high)=0 v(outn_high)={vdd} v(outp_low)={vdd} v(outn_low)=0
 
 .csparam window = 26n
