@@ -8,17 +8,16 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * input pair, four units a side for the common centroid
 * lvt because a plain pfet is below threshold at 0.6 V, 1.6 V and ss_cold.
-* 2 x 0.5 um units. Units of 1 x 0.35 um loaded the plates least, but their mismatch
-* moved the calibrated zero code by 2 to 3 LSB at 105 C, and 3 x 0.5 um units cost 3 fF
-* more of top-plate load than these for no better zero code.
-xinp1 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp2 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp3 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp4 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn1 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn2 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn3 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn4 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 x 0.5 um units. Smaller units load the plates less, but with 1 x 0.35 um and with
+* 2 x 0.5 um units the mismatch moved the calibrated zero code by 2 to 3 LSB at 105 C.
+xinp1 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinp2 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinp3 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinp4 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinn1 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinn2 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinn3 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinn4 pre_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output reset, small but clears the integrating capacitors in under 1 ns
 xrstp pre_p clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -20,7 +20,7 @@ P2_TAP = 11770
 TAIL = 10200
 
 # input pair unit in um; the pair's rows, channel and lines follow from it
-PAIR_W = 2
+PAIR_W = 3
 PAIR_L = 0.5
 UNIT_W = int(round(PAIR_W * 1000))
 UNIT_L = int(round(PAIR_L * 1000))

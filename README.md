@@ -40,21 +40,27 @@ Figures of the whole channel on transistors, from schematic netlists with estima
 
 The stretch row of 2% amplitude error is missed at ff_hot, where the top-plate parasitic gains most against the low-corner array. The gain of about +2% in the plus and minus codes matches the same parasitic, about 37 fF by the blocks' own figures, on the 1.77 pF array of the high cap corner. The model, the logic bench, the sequencer's flow and the drawn core are not built yet, so their rows stand open in signoff/pending and `signoff run` ends in SIGNOFF OPEN.
 
+## Drawn core
+
+![The drawn core](doc/core_layout.png)
+
+The core is the only drawn block: both bootstrapped switches, mirrored about the comparator's axis, with the plates topp and topn running to the comparator's inputs by equal paths and `track` reaching both switches over the top by equal paths. The comparator's lvt input pair is in common centroid (two rows, A B A B over B A B A, dummies at the row ends, one shared tail), and the rest of the comparator is mirrored about the same axis. Each switch carries its 14 x 14 um bootstrap capacitor over its logic. The core measures 61.4 x 31.2 um (1916 um^2 by signoff's count). The layout is written by layout/core.py and passes KLayout's and Magic's DRC with no error and Netgen's LVS, and every channel bench simulates its extracted netlist (capacitance only).
+
 ## Running it
 
 A burst at the typical corner, printing I, Q and the amplitude of each pair:
 
     make burst
 
-The tests, as CI runs them (build from source, the project's own tests, `signoff run` on every configuration, then the pending list):
+The tests, as CI runs them (build from source, the layout included, the project's own tests, `signoff run` on every configuration, then the pending list):
 
     bash .ci/run
 
-`make blocks` runs the block benches under bench/blocks/ at the four corners, and `make blocks CORNERS=ss_cold` at one.
+`make layout` writes the drawn core to build/layout/core.gds from layout/core.py, and `make doc/core_layout.png` draws its picture. `make blocks` runs the block benches under bench/blocks/ at the four corners, and `make blocks CORNERS=ss_cold` at one. `make crossed` runs each block's shortest bench at eight crossings of the supply, temperature, process and passive ranges, and `make crossed-channel` the channel's mismatch bench at ss, 1.6 V, res and cap low, ten samples at -40 and 105 C. These sweeps are not part of CI, and their results are recorded in doc/design_notes.rst.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow, which runs the benches over corners and mismatch and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons, and CI prints that list. Besides signoff the project needs ngspice 45 with XSPICE and d_cosim, Verilator, GNU make, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`.
+The project needs `signoff`, the sign-off command of this design flow, which runs the benches over corners and mismatch, checks the drawn core's DRC (KLayout and Magic) and LVS (Netgen), extracts it, and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons, and CI prints that list. Besides signoff the project needs ngspice 45 with XSPICE and d_cosim, Verilator, KLayout's Python module (`klayout.db`, taken from `PYTHON_EXE`, or installed from PyPI by CI where that has none), GNU make, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`.
 
 ## Run time
 
@@ -65,8 +71,9 @@ The whole-channel decks simulate at 46 CPU seconds per simulated microsecond (to
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, channel.spice on top |
+| layout/ | the drawn core: core.py, with the switch, the comparator and the devices in modules of their own |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
-| bench/ | channel benches and their figures (frames.py), block benches under blocks/ |
-| signoff/ | the locked limits, the configuration, the pending list |
-| tests/ | tests of frames.py, with their cases |
-| doc/ | design review table and design notes |
+| bench/ | channel benches and their figures (frames.py), the core's benches under core/, block benches under blocks/ |
+| signoff/ | the locked limits, the channel's and the core's configurations, the pending list |
+| tests/ | tests of frames.py, with their cases; planted faults under faults/ |
+| doc/ | design review table, design notes, picture of the drawn core |
