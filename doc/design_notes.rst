@@ -16,7 +16,7 @@ Input pair too large for the top plates
    The 3 x 0.5 um units loaded each plate with 10.2 fF in reset (11.2 fF at ss_cold), a third of the top-plate parasitic. Units of 1 x 0.35 um bring the reset-state load to 3.5 fF at worst (comparator_plate, ss_cold), the state that sets the converter's gain, since every DAC step happens with the comparator in reset. The raw offset grows from 7.1 to 13.5 mV rms (comparator_offset, ten samples at tt), which the calibration removes. Note that the offset also moves by up to 3.7 mV (2.4 LSB) between a 0.5 V and a 0.1 V common mode in one of those samples, which the calibration does not remove. Decision time is 6.05 ns at ss_cold and noise 0.32 mV at ff_hot.
 
 Input pair too small for the calibrated zero
-   With the 1 x 0.35 um units the channel's mismatch bench converted 0 V with a residual of 3 LSB in one of ten samples at 105 C on the extracted core (``signoff run signoff/tsusyncsampler.toml`` on commit d977144), and -2 LSB in the same sample on the schematic (``signoff sim ... mismatch --corner ss_cold --samples 2 --at temp=105 --schematic``). The same sample with 2 um cmgen switches still gave -2 LSB, and with the first channel's 3 x 0.5 um units it gave 0, so the pair's mismatch moved the comparator's offset between the calibration frame and the burst's first frame. Units of 2 x 0.5 um gave 0 to 1 LSB in four samples at 105 C on the schematic, but the clean-clone CI run of commit 04c5436 (extracted core, twenty samples) gave -2 LSB in sample 9 at 105 C, while the +0.6 V and -0.6 V codes of the same sample were normal. The error is therefore in the burst's first conversion alone, not a static offset, and we suspect the comparator's offset moving with the plates' common mode near the bottom of its range, which differs by the switch's pedestal (about 20 mV) between the calibration and the sampled frames. This was not simulated further. The pair is back at the first channel's 3 x 0.5 um units, which load each plate with about 10 fF in reset. The block row comparator_plate_load (at most 4 fF) is missed by that, and stands in signoff/pending.
+   With the 1 x 0.35 um units the channel's mismatch bench converted 0 V with a residual of 3 LSB in one of ten samples at 105 C on the extracted core (``signoff run signoff/tsusyncsampler.toml`` on commit d977144), and -2 LSB in the same sample on the schematic (``signoff sim ... mismatch --corner ss_cold --samples 2 --at temp=105 --schematic``). The same sample with 2 um cmgen switches still gave -2 LSB, and with the first channel's 3 x 0.5 um units it gave 0, so the pair's mismatch moved the comparator's offset between the calibration frame and the burst's first frame. Units of 2 x 0.5 um gave 0 to 1 LSB in four samples at 105 C on the schematic, but the clean-clone CI run of commit 04c5436 (extracted core, twenty samples) gave -2 LSB in sample 9 at 105 C, while the +0.6 V and -0.6 V codes of the same sample were normal. The error is therefore in the burst's first conversion alone, not a static offset. The pair was then put back at the first channel's 3 x 0.5 um units, but the clean-clone CI run of commit 119ac86 gave -2 LSB again, in sample 1 at 105 C (and -1 and +1 in two others), with normal +0.6 V and -0.6 V codes. So the pair's size is not the cause, and the zero code fails mismatch_zero with every pair tried, where the first channel held 0 in all twenty samples. What changed since the first channel, besides the pair, is the cdac's wider pull-ups, the switch's release (D3), the cmgen switches and the extraction of the core, and the failure sits in the first conversion after the idle time between calibration and the burst. The cause is not found yet. The 3 x 0.5 um pair loads each plate with about 10 fF in reset, so the block row comparator_plate_load (at most 4 fF) is missed, and stands in signoff/pending.
 
 First move of the latch not found
    The plate-load bench first took the earlier of the two regeneration nodes' 0.9 vdd crossings. At ss_cold with 5 mV of input the winning node never crosses, so the measure failed. The bench now takes the point-by-point minimum of both nodes.
@@ -136,7 +136,7 @@ Top-plate parasitic
         - 28.1 / 29.1 (ss_hot)
         - ``signoff sim signoff/core.toml plate_load hold --corner tt,ss_hot``
 
-   The best figure, 28.1 fF at tt and 29.1 fF at ss_hot, did not last. The input pair had to grow back to the first channel's 3 x 0.5 um units for the calibrated zero code (see the comparator's notes), and the final core gives 35.9 fF at tt, 37.4 fF at ss_cold, 37.1 fF at ss_hot and 34.7 fF at ff_hot (``signoff sim signoff/core.toml plate_load``), of which about 25 fF is the extracted core, 2.8 fF cmgen and 8 fF the cdac's top-plate wiring estimate. That is the first channel's figure again, so D2 is not mended: the gain at cap low stays near +3.5%. Of the core's share, about 10 fF is the main switch's drain and gate overlap, which its Ron sets: 12 um instead of 16 um gave 125 ohm at ss_hot against the 110 ohm limit. What is left would need the top-plate route estimate replaced by a drawn array, or a smaller switch paired with a stronger boost, which the device-voltage rule does not allow. The channel's rows still hold with this parasitic, and the row stays open in signoff/pending.
+   The best figure, 28.1 fF at tt and 29.1 fF at ss_hot, did not last. The input pair was grown back to the first channel's 3 x 0.5 um units while the calibrated zero code was blamed on it (see the comparator's notes, where that turned out wrong), and the final core gives 35.9 fF at tt, 37.4 fF at ss_cold, 37.1 fF at ss_hot and 34.7 fF at ff_hot (``signoff sim signoff/core.toml plate_load``), of which about 25 fF is the extracted core, 2.8 fF cmgen and 8 fF the cdac's top-plate wiring estimate. That is the first channel's figure again, so D2 is not mended: the gain at cap low stays near +3.5%. Of the core's share, about 10 fF is the main switch's drain and gate overlap, which its Ron sets: 12 um instead of 16 um gave 125 ohm at ss_hot against the 110 ohm limit. What is left would need the top-plate route estimate replaced by a drawn array, or a smaller switch paired with a stronger boost, which the device-voltage rule does not allow. The amplitude rows still hold with this parasitic, and the row stays open in signoff/pending.
 
 Usable input range
    The corrected code saturates when the raw code reaches 0 or 1023, so an input on the side of the raw offset d (in LSB) saturates at (511 - |d|) LSB divided by the gain (1 + Cp/C_array). With the raw offset of the new input pair (13.5 mV rms, so about 26 LSB at three sigma, comparator_offset at tt) and Cp of 29 fF on the 1.018 pF cap-low array (a gain of +2.9%), the worst side saturates at (511 - 26) x 1.5625 mV / 1.029, about 0.74 V differential. With no offset on the cap-high array it is 0.79 V. We therefore state +/-0.73 V as the usable range. This is an estimate from the block figures named here, not a measurement of saturation, which waits for the model.
@@ -213,8 +213,8 @@ Each block's shortest bench was run once at eight crossings of the specification
      - 0.51 / 27.8
      - 0.026
 
-The decision times are from the 1 x 0.35 um input pair, and a third pass with 2 x 0.5 um units gave 1.90 to 5.97 ns. The crossings were not run again with the final 3 x 0.5 um pair, which is the first channel's.
+The decision times in the table are from the 1 x 0.35 um input pair. A last pass of comparator_decide alone with the final 3 x 0.5 um pair gave 5.81, 3.00, 5.28, 3.78, 1.94, 2.04, 4.07 and 6.07 ns in the table's order, sf_cold the slowest.
 
-The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was run with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF. Nine of the ten samples at -40 C finished before the run was stopped for the pair change: zero codes of 0 or -1 LSB, +0.6 V codes +2.60 to +2.86 % and -0.6 V codes +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. The samples at 105 C were started with the 2 x 0.5 um pair and stopped again before any finished. With the final 3 x 0.5 um pair the parasitic is back near the first channel's, so this crossing is not shown to pass, and it stands in signoff/pending.
+The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was run with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF. Nine of the ten samples at -40 C finished before the run was stopped for the pair change: zero codes of 0 or -1 LSB, +0.6 V codes +2.60 to +2.86 % and -0.6 V codes +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. The samples at 105 C were started with the 2 x 0.5 um pair and stopped again before any finished. A last pass at -40 C with the final 3 x 0.5 um pair finished four samples (5 to 8) before it was stopped for the CI run: zero codes of -1 to +1 LSB and +0.6 V and -0.6 V codes of +3.13 to +3.39 %, within 4 %. The samples at 105 C, where the first channel reached +4.17 %, were not run with the final pair, so this crossing is not shown to pass, and it stands in signoff/pending.
 
 The limits are 110 ohm and 1.2 ns, a margin of at least 0 mV, 12 ns, 15 ns, 10 mV and 100 uV, and 20 ps. The closest are Ron at ss, 105 C with low passives and the time constant at ff with high passives, where the cap-high array meets a fast switch.

@@ -19,26 +19,29 @@ Constant-VGS bootstrapped NMOS switches track the tone for eight periods and ope
 
 ## Results
 
-Figures of the whole channel on transistors, from schematic netlists with estimated wire loads, because the core is not drawn yet. Every figure below comes from the CI run of commit 398b08c (`bash .ci/run` on a clean clone, `signoff run signoff/tsusyncsampler.toml`). Mismatch rows are ten fixed-seed samples at 1.6 V, ss, -40 and 105 C.
+Figures of the whole channel on transistors, with the drawn core simulated from its extracted netlist (capacitance only) and the other blocks from schematic netlists with estimated wire loads. Every figure below comes from the CI run of commit 119ac86 (`bash .ci/run` on a clean clone, `signoff run` on signoff/tsusyncsampler.toml and signoff/core.toml). Mismatch rows are ten fixed-seed samples at 1.6 V, ss, -40 and 105 C.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Amplitude of the 24 MHz tone from I and Q (worst of two pairs) | +/-4 % | +1.73 % | -0.36 % | -0.36 % | +2.14 % |
+| Amplitude of the 24 MHz tone from I and Q (worst of two pairs) | +/-4 % | +2.57 % | +0.70 % | -0.32 % | +2.97 % |
 | Conversion finished after the sampling edge (worst of four) | 500 ns | 437.5 ns | 437.0 ns | 437.0 ns | 437.5 ns |
 | Flag on the settled tone, second pair | 0 | 0 | 0 | 0 | 0 |
 | Flag on the 24.3 MHz tone, second pair | 1 | 1 | 1 | 1 | 1 |
-| Residual code of 0 V after calibration | +/-1 LSB | 0 | 0 | -1 | +1 |
-| Raw offset before calibration | none | 0 | 0 | 0 | -1 |
-| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | 12.4 uW | | | |
+| Residual code of 0 V after calibration | +/-1 LSB | 0 | 0 | 0 | -1 |
+| Raw offset before calibration | none | -1 | 0 | 0 | 0 |
+| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | not finished |  |  |  |
+| Core alone: tone held on the plates at an I and a Q edge | +/-2 % | -1.20 % | -1.67 % | -1.71 % | -1.08 % |
+| Core alone: decision of one LSB on floating plates | 12 ns | 3.28 ns | 7.74 ns | 5.40 ns | 2.12 ns |
+| Core with cmgen and cdac wiring: top-plate parasitic a side | 25 fF | 35.9 fF | 37.4 fF | 37.1 fF | 34.7 fF |
 
 | Mismatch row (20 samples) | Limit | Range |
 |---|---|---|
-| Residual code of 0 V | +/-1 LSB | 0 in every sample |
-| Code of +0.6 V against ideal | +/-4 % | +1.82 to +2.60 % |
-| Code of -0.6 V against ideal | +/-4 % | +1.30 to +2.08 % |
-| Raw offset | none | -8 to +9 LSB |
+| Residual code of 0 V | +/-1 LSB | -2 to +1 |
+| Code of +0.6 V against ideal | +/-4 % | +1.56 to +2.86 % |
+| Code of -0.6 V against ideal | +/-4 % | +1.30 to +2.34 % |
+| Raw offset | none | -7 to +3 LSB |
 
-The stretch row of 2% amplitude error is missed at ff_hot, where the top-plate parasitic gains most against the low-corner array. The gain of about +2% in the plus and minus codes matches the same parasitic, about 37 fF by the blocks' own figures, on the 1.77 pF array of the high cap corner. The model, the logic bench, the sequencer's flow and the drawn core are not built yet, so their rows stand open in signoff/pending and `signoff run` ends in SIGNOFF OPEN.
+The row mismatch_zero is missed: one sample at 105 C converts 0 V with -2 LSB after calibration, in this run and in the CI run of commit 04c5436 with a smaller input pair, while the first channel held 0 in all twenty samples. Its +0.6 V and -0.6 V codes are normal, so the error sits in the burst's first conversion, and its cause is not found yet (doc/design_notes.rst). `signoff run signoff/tsusyncsampler.toml` therefore ends in SIGNOFF FAIL, and CI fails, as it must for a row that was met before. The stretch row of 2% amplitude error is missed at tt and ff_hot, and the core's top-plate parasitic is 34.7 to 37.4 fF against 25 fF (D2 in doc/design_review.rst). The model, the logic bench and the sequencer's flow are not built yet, and stand with every other open item in signoff/pending. The power run of that CI had not finished when this table was written; the first channel gave 12.4 uW.
 
 ## Drawn core
 
@@ -64,7 +67,7 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 
 ## Run time
 
-The whole-channel decks simulate at 46 CPU seconds per simulated microsecond (tone at tt, 5.1 us in 237 s) to 71 (power, 9.5 us in 677 s), measured in the CI run of commit 398b08c with six single-threaded ngspice runs at once on 8 cores. That CI run took 1245 s of wall time. Its 33 simulations add up to 5760 s, so a 2-core machine would need about 50 minutes (an estimate, not run).
+The CI run of commit 119ac86 started at 08:18 UTC on 8 cores and had finished every bench but the power deck 48 minutes later, partly alongside other simulations of the design, so its wall and CPU time are not recorded here. The CI run of the first channel (commit 398b08c) took 1245 s of wall time and 5760 s of summed simulation time. signoff/core.toml adds DRC, LVS, extraction, sixteen short runs of the core and the two faults, 185 s and 160 s of wall time in the run of commit 119ac86. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
 
 ## Repository
 
