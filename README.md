@@ -29,7 +29,7 @@ Figures of the whole channel on transistors, with the drawn core simulated from 
 | Flag on the 24.3 MHz tone, second pair | 1 | 1 | 1 | 1 | 1 |
 | Residual code of 0 V after calibration | +/-1 LSB | 0 | 0 | 0 | -1 |
 | Raw offset before calibration | none | -1 | 0 | 0 | 0 |
-| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | not finished |  |  |  |
+| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | 12.5 uW |  |  |  |
 | Core alone: tone held on the plates at an I and a Q edge | +/-2 % | -1.20 % | -1.67 % | -1.71 % | -1.08 % |
 | Core alone: decision of one LSB on floating plates | 12 ns | 3.28 ns | 7.74 ns | 5.40 ns | 2.12 ns |
 | Core with cmgen and cdac wiring: top-plate parasitic a side | 25 fF | 35.9 fF | 37.4 fF | 37.1 fF | 34.7 fF |
@@ -41,7 +41,7 @@ Figures of the whole channel on transistors, with the drawn core simulated from 
 | Code of -0.6 V against ideal | +/-4 % | +1.30 to +2.34 % |
 | Raw offset | none | -7 to +3 LSB |
 
-The row mismatch_zero is missed: one sample at 105 C converts 0 V with -2 LSB after calibration, in this run and in the CI run of commit 04c5436 with a smaller input pair, while the first channel held 0 in all twenty samples. Its +0.6 V and -0.6 V codes are normal, so the error sits in the burst's first conversion, and its cause is not found yet (doc/design_notes.rst). `signoff run signoff/tsusyncsampler.toml` therefore ends in SIGNOFF FAIL, and CI fails, as it must for a row that was met before. The stretch row of 2% amplitude error is missed at tt and ff_hot, and the core's top-plate parasitic is 34.7 to 37.4 fF against 25 fF (D2 in doc/design_review.rst). The model, the logic bench and the sequencer's flow are not built yet, and stand with every other open item in signoff/pending. The power run of that CI had not finished when this table was written; the first channel gave 12.4 uW.
+The row mismatch_zero is missed: one sample at 105 C converts 0 V with -2 LSB after calibration, in this run and in the CI run of commit 04c5436 with a smaller input pair, while the first channel held 0 in all twenty samples. Its +0.6 V and -0.6 V codes are normal, so the error sits in the burst's first conversion, and its cause is not found yet (doc/design_notes.rst). `signoff run signoff/tsusyncsampler.toml` therefore ends in SIGNOFF FAIL, and CI fails, as it must for a row that was met before. The stretch row of 2% amplitude error is missed at tt and ff_hot, and the core's top-plate parasitic is 34.7 to 37.4 fF against 25 fF (D2 in doc/design_review.rst). The model, the logic bench and the sequencer's flow are not built yet, and stand with every other open item in signoff/pending.
 
 ## Drawn core
 
@@ -67,7 +67,7 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 
 ## Run time
 
-The CI run of commit 119ac86 started at 08:18 UTC on 8 cores and had finished every bench but the power deck 48 minutes later, partly alongside other simulations of the design, so its wall and CPU time are not recorded here. The CI run of the first channel (commit 398b08c) took 1245 s of wall time and 5760 s of summed simulation time. signoff/core.toml adds DRC, LVS, extraction, sixteen short runs of the core and the two faults, 185 s and 160 s of wall time in the run of commit 119ac86. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
+The CI run of commit 119ac86 took 3377 s of wall time on 8 cores, and everything it ran added up to 17530 s of CPU time (4.9 hours), part of it alongside other simulations of the design on the same machine, which slows each run. That is over the 2.5 hours aimed at, so the CPU time of the channel decks needs a measurement on an idle machine and, if it holds, shorter decks. The CI run of the first channel (commit 398b08c) took 1245 s of wall time and 5760 s of summed simulation time. signoff/core.toml adds DRC, LVS, extraction, sixteen short runs of the core and the two faults, 185 s and 160 s of wall time in the run of commit 119ac86. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
 
 ## Repository
 
