@@ -16,7 +16,7 @@ Input pair too large for the top plates
    The 3 x 0.5 um units loaded each plate with 10.2 fF in reset (11.2 fF at ss_cold), a third of the top-plate parasitic. Units of 1 x 0.35 um bring the reset-state load to 3.5 fF at worst (comparator_plate, ss_cold), the state that sets the converter's gain, since every DAC step happens with the comparator in reset. The raw offset grows from 7.1 to 13.5 mV rms (comparator_offset, ten samples at tt), which the calibration removes. Note that the offset also moves by up to 3.7 mV (2.4 LSB) between a 0.5 V and a 0.1 V common mode in one of those samples, which the calibration does not remove. Decision time is 6.05 ns at ss_cold and noise 0.32 mV at ff_hot.
 
 Input pair too small for the calibrated zero
-   With the 1 x 0.35 um units the channel's mismatch bench converted 0 V with a residual of 3 LSB in one of ten samples at 105 C on the extracted core (``signoff run signoff/tsusyncsampler.toml`` on commit d977144), and -2 LSB in the same sample on the schematic (``signoff sim ... mismatch --corner ss_cold --samples 2 --at temp=105 --schematic``). The same sample with 2 um cmgen switches still gave -2 LSB, and with the first channel's 3 x 0.5 um units it gave 0, so the pair's mismatch moved the comparator's offset between the calibration frame and the burst's first frame. Units of 2 x 0.5 um gave 0 to 1 LSB in four samples at 105 C on the schematic, but the clean-clone CI run of commit 04c5436 (extracted core, twenty samples) gave -2 LSB in sample 9 at 105 C, while the +0.6 V and -0.6 V codes of the same sample were normal. The error is therefore in the burst's first conversion alone, not a static offset. The pair was then put back at the first channel's 3 x 0.5 um units, but the clean-clone CI run of commit 119ac86 gave -2 LSB again, in sample 1 at 105 C (and -1 and +1 in two others), with normal +0.6 V and -0.6 V codes. So the pair's size is not the cause, and the zero code fails mismatch_zero with every pair tried, where the first channel held 0 in all twenty samples. What changed since the first channel, besides the pair, is the cdac's wider pull-ups, the switch's release (D3), the cmgen switches and the extraction of the core, and the failure sits in the first conversion after the idle time between calibration and the burst. The cause is not found yet. The 3 x 0.5 um pair loads each plate with about 10 fF in reset, so the block row comparator_plate_load (at most 4 fF) is missed, and stands in signoff/pending.
+   With the 1 x 0.35 um units the channel's mismatch bench converted 0 V with a residual of 3 LSB in one of ten samples at 105 C on the extracted core (``signoff run signoff/tsusyncsampler.toml`` on commit d977144), and -2 LSB in the same sample on the schematic (``signoff sim ... mismatch --corner ss_cold --samples 2 --at temp=105 --schematic``). The same sample with 2 um cmgen switches still gave -2 LSB, and with the first channel's 3 x 0.5 um units it gave 0, so the pair's mismatch moved the comparator's offset between the calibration frame and the burst's first frame. Units of 2 x 0.5 um gave 0 to 1 LSB in four samples at 105 C on the schematic, but the clean-clone CI run of commit 04c5436 (extracted core, twenty samples) gave -2 LSB in sample 9 at 105 C, while the +0.6 V and -0.6 V codes of the same sample were normal. The error is therefore in the burst's first conversion alone, not a static offset. The pair was then put back at the first channel's 3 x 0.5 um units, but the clean-clone CI run of commit 119ac86 gave -2 LSB again, in samples 1 and 5 at 105 C, with normal +0.6 V and -0.6 V codes. So the pair's size is not the cause, and the zero code fails mismatch_zero with every pair tried, where the first channel held 0 in all twenty samples. What changed since the first channel, besides the pair, is the cdac's wider pull-ups, the switch's release (D3), the cmgen switches and the extraction of the core, and the failure sits in the first conversion after the idle time between calibration and the burst. The cause is not found yet. The 3 x 0.5 um pair loads each plate with about 10 fF in reset, so the block row comparator_plate_load (at most 4 fF) is missed, and stands in signoff/pending.
 
 First move of the latch not found
    The plate-load bench first took the earlier of the two regeneration nodes' 0.9 vdd crossings. At ss_cold with 5 mV of input the winning node never crosses, so the measure failed. The bench now takes the point-by-point minimum of both nodes.

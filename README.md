@@ -41,7 +41,7 @@ Figures of the whole channel on transistors, with the drawn core simulated from 
 | Code of -0.6 V against ideal | +/-4 % | +1.30 to +2.34 % |
 | Raw offset | none | -7 to +3 LSB |
 
-The row mismatch_zero is missed: one sample at 105 C converts 0 V with -2 LSB after calibration, in this run and in the CI run of commit 04c5436 with a smaller input pair, while the first channel held 0 in all twenty samples. Its +0.6 V and -0.6 V codes are normal, so the error sits in the burst's first conversion, and its cause is not found yet (doc/design_notes.rst). `signoff run signoff/tsusyncsampler.toml` therefore ends in SIGNOFF FAIL, and CI fails, as it must for a row that was met before. The stretch row of 2% amplitude error is missed at tt and ff_hot, and the core's top-plate parasitic is 34.7 to 37.4 fF against 25 fF (D2 in doc/design_review.rst). The model, the logic bench and the sequencer's flow are not built yet, and stand with every other open item in signoff/pending.
+The row mismatch_zero is missed: two samples convert 0 V with -2 LSB after calibration in this run, and one did in the CI run of commit 04c5436 with a smaller input pair, while the first channel held 0 in all twenty samples. Its +0.6 V and -0.6 V codes are normal, so the error sits in the burst's first conversion, and its cause is not found yet (doc/design_notes.rst). `signoff run signoff/tsusyncsampler.toml` therefore ends in SIGNOFF FAIL, and CI fails, as it must for a row that was met before. The stretch row of 2% amplitude error is missed at tt and ff_hot, and the core's top-plate parasitic is 34.7 to 37.4 fF against 25 fF (D2 in doc/design_review.rst). The model, the logic bench and the sequencer's flow are not built yet, and stand with every other open item in signoff/pending.
 
 ## Drawn core
 
