@@ -8,8 +8,9 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * input pair, four units a side for the common centroid
 * lvt because a plain pfet is below threshold at 0.6 V, 1.6 V and ss_cold.
-* 3 x 0.5 um units. Smaller units load the plates less, but with 1 x 0.35 um and with
-* 2 x 0.5 um units the mismatch moved the calibrated zero code by 2 to 3 LSB at 105 C.
+* 3 x 0.5 um units, 6 um2 a side: about 7 mV rms of offset for the calibration to remove,
+* and about 10 fF on each plate in reset. 1 x 0.35 um units load a plate with 3.5 fF but
+* double the offset.
 xinp1 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinp2 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinp3 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -15,8 +15,38 @@ Preamplifier without gain
 Input pair too large for the top plates
    The 3 x 0.5 um units loaded each plate with 10.2 fF in reset (11.2 fF at ss_cold), a third of the top-plate parasitic. Units of 1 x 0.35 um bring the reset-state load to 3.5 fF at worst (comparator_plate, ss_cold), the state that sets the converter's gain, since every DAC step happens with the comparator in reset. The raw offset grows from 7.1 to 13.5 mV rms (comparator_offset, ten samples at tt), which the calibration removes. Note that the offset also moves by up to 3.7 mV (2.4 LSB) between a 0.5 V and a 0.1 V common mode in one of those samples, which the calibration does not remove. Decision time is 6.05 ns at ss_cold and noise 0.32 mV at ff_hot.
 
-Input pair too small for the calibrated zero
-   With the 1 x 0.35 um units the channel's mismatch bench converted 0 V with a residual of 3 LSB in one of ten samples at 105 C on the extracted core (``signoff run signoff/tsusyncsampler.toml`` on commit d977144), and -2 LSB in the same sample on the schematic (``signoff sim ... mismatch --corner ss_cold --samples 2 --at temp=105 --schematic``). The same sample with 2 um cmgen switches still gave -2 LSB, and with the first channel's 3 x 0.5 um units it gave 0, so the pair's mismatch moved the comparator's offset between the calibration frame and the burst's first frame. Units of 2 x 0.5 um gave 0 to 1 LSB in four samples at 105 C on the schematic, but the clean-clone CI run of commit 04c5436 (extracted core, twenty samples) gave -2 LSB in sample 9 at 105 C, while the +0.6 V and -0.6 V codes of the same sample were normal. The error is therefore in the burst's first conversion alone, not a static offset. The pair was then put back at the first channel's 3 x 0.5 um units, but the clean-clone CI run of commit 119ac86 gave -2 LSB again, in samples 1 and 5 at 105 C, with normal +0.6 V and -0.6 V codes. So the pair's size is not the cause, and the zero code fails mismatch_zero with every pair tried, where the first channel held 0 in all twenty samples. What changed since the first channel, besides the pair, is the cdac's wider pull-ups, the switch's release (D3), the cmgen switches and the extraction of the core, and the failure sits in the first conversion after the idle time between calibration and the burst. The cause is not found yet. The 3 x 0.5 um pair loads each plate with about 10 fF in reset, so the block row comparator_plate_load (at most 4 fF) is missed, and stands in signoff/pending.
+Calibrated zero code moved by the simulator's tolerance
+   With 1 x 0.35 um input units the channel's mismatch bench converted 0 V with a residual of 3 LSB in one of ten samples at 105 C on the extracted core (``signoff run signoff/tsusyncsampler.toml`` on commit d977144). The pair was blamed and grown, but the clean-clone CI runs of commit 04c5436 (2 x 0.5 um units) and 119ac86 (3 x 0.5 um, the first channel's size) gave -2 LSB in one and in two of twenty samples, while the +0.6 V and -0.6 V codes were normal and the first channel had held 0 in all twenty.
+
+   Six samples at ss_cold, 105 C on the extracted core (``signoff sim signoff/tsusyncsampler.toml mismatch --corner ss_cold --samples 6 --at temp=105``) repeated it: zero codes of -2, 0, -1, 1, -2 and 0 LSB. The plates held the same difference in the calibration frame and the burst's first frame to within 0.1 mV before every decision, yet in samples 1, 4 and 5 the two frames made the 7th or 8th decision differently on plate differences 0.05 to 0.08 mV apart, and in sample 1 a later decision parted by more than 1.5 mV. The comparator alone showed no cause for that: its offset moved by 0.1 to 0.3 mV between plate common modes of 112 and 100 mV, the two frames' common modes at that bit, and a decision after one of +20 mV and after one of -20 mV had the same threshold to 10 uV (bisections in scratch copies of comparator_offset, eight and six samples at ss_cold, 105 C).
+
+   The cause was ngspice's default tolerance. With reltol = 1e-3, Newton's iterations stop once every node moves by less than 0.1 % of its value, which is up to 1.6 mV on the preamplifier's outputs while they integrate and 0.1 to 0.5 mV on the plates, against 1.5 mV of plate difference for one LSB. Decisions near the threshold then follow the solver's steps. The run decks of samples 1 and 5 above, rerun with only reltol changed, gave raw offsets and zero codes of:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - reltol
+        - sample 1
+        - sample 5
+        - run time of one deck
+      * - 1e-3 (default)
+        - -4 / -2 LSB
+        - -7 / -2 LSB
+        - 579 s (three runs at once)
+      * - 3e-4
+        - -5 / 0 LSB
+        - -8 / -1 LSB
+        - 690 s (four runs at once)
+      * - 1e-4
+        - -5 / 0 LSB
+        - -8 / -1 LSB
+        - 975 s (three runs at once)
+      * - 1e-5
+        - -5 / 0 LSB
+        - -8 / -1 LSB
+        - 2333 s (eight runs at once)
+
+   Every channel configuration (signoff/tsusyncsampler.toml, bench/crossed_channel.toml) now runs at reltol = 3e-4. The comparator's pair stays at 3 x 0.5 um for its smaller offset (about 7 mV rms, against 13.5 mV with 1 x 0.35 um), which leaves the block row comparator_plate_load (at most 4 fF) missed at 10.8 fF at ss_cold (``signoff sim bench/blocks/comparator.toml comparator_plate --corner ss_cold``), in signoff/pending. The smaller pair is free to return for the top-plate parasitic (D2).
 
 First move of the latch not found
    The plate-load bench first took the earlier of the two regeneration nodes' 0.9 vdd crossings. At ss_cold with 5 mV of input the winning node never crosses, so the measure failed. The bench now takes the point-by-point minimum of both nodes.
@@ -87,7 +117,7 @@ Two output vectors in d_cosim
    The sequencer has 37 outputs, more than one 32-bit vector of the Verilator shim can carry, so the wrapper has two. d_cosim's third bracket holds inouts, so both vectors go in the second bracket, narrower first, as Verilator orders them. The Makefile checks that order in the generated outputs.h.
 
 Wrong decisions near the end of a conversion
-   With trapezoidal integration the first whole-channel run of the zero bench at tt converted 0 V with a residual of 3 LSB. The held differences were right to a few uV, yet the comparator decided 1.5 mV the wrong way at the last bit, in opposite directions in the calibration and the sample frame. With ``method=gear`` the same run gave codes of 512 and 511, so we put it down to the ringing described above.
+   With trapezoidal integration the first whole-channel run of the zero bench at tt converted 0 V with a residual of 3 LSB. The held differences were right to a few uV, yet the comparator decided 1.5 mV the wrong way at the last bit, in opposite directions in the calibration and the sample frame. With ``method=gear`` the same run gave codes of 512 and 511, so we put it down to the ringing described above. The same symptom came back under mismatch with gear, where the cause was the solver's tolerance (see the comparator's notes).
 
 Power measure on a linearized plot
    ngspice printed every measure of the power deck twice, once more after ``linearize`` in the control block, and the two differed in the fifth digit. We take the first, made on the real time steps. The first power run also used ``par()`` expressions, whose vectors ``.save`` had dropped. The power deck now integrates the supply currents alone, frames.py reads the first value of each measure, and it multiplies by the corner's voltages.
