@@ -46,7 +46,7 @@ Calibrated zero code moved by the simulator's tolerance
         - -8 / -1 LSB
         - 2333 s (eight runs at once)
 
-   Every channel configuration (signoff/tsusyncsampler.toml, bench/crossed_channel.toml) now runs at reltol = 3e-4. The comparator's pair stays at 3 x 0.5 um for its smaller offset (about 7 mV rms, against 13.5 mV with 1 x 0.35 um), which leaves the block row comparator_plate_load (at most 4 fF) missed at 10.8 fF at ss_cold (``signoff sim bench/blocks/comparator.toml comparator_plate --corner ss_cold``), in signoff/pending. The smaller pair is free to return for the top-plate parasitic (D2).
+   Every channel configuration (signoff/tsusyncsampler.toml, bench/crossed_channel.toml) now runs at reltol = 3e-4. In the clean-clone CI run of commit d7bacdb the twenty mismatch samples gave zero codes of -1 to +1 LSB and the zero bench 0 LSB at all four corners (-1 at ff_hot before), and the tone's amplitude error at tt moved from +2.57 to +1.51 %, so the default tolerance had also moved the tone's codes by a few LSB. The comparator's pair stays at 3 x 0.5 um for its smaller offset (about 7 mV rms, against 13.5 mV with 1 x 0.35 um), which leaves the block row comparator_plate_load (at most 4 fF) missed at 10.8 fF at ss_cold (``signoff sim bench/blocks/comparator.toml comparator_plate --corner ss_cold``), in signoff/pending. The smaller pair is free to return for the top-plate parasitic (D2).
 
 First move of the latch not found
    The plate-load bench first took the earlier of the two regeneration nodes' 0.9 vdd crossings. At ss_cold with 5 mV of input the winning node never crosses, so the measure failed. The bench now takes the point-by-point minimum of both nodes.
@@ -245,6 +245,6 @@ Each block's shortest bench was run once at eight crossings of the specification
 
 The decision times in the table are from the 1 x 0.35 um input pair. A last pass of comparator_decide alone with the final 3 x 0.5 um pair gave 5.81, 3.00, 5.28, 3.78, 1.94, 2.04, 4.07 and 6.07 ns in the table's order, sf_cold the slowest.
 
-The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was run with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF. Nine of the ten samples at -40 C finished before the run was stopped for the pair change: zero codes of 0 or -1 LSB, +0.6 V codes +2.60 to +2.86 % and -0.6 V codes +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. The samples at 105 C were started with the 2 x 0.5 um pair and stopped again before any finished. A last pass at -40 C with the final 3 x 0.5 um pair finished four samples (5 to 8) before it was stopped for the CI run: zero codes of -1 to +1 LSB and +0.6 V and -0.6 V codes of +3.13 to +3.39 %, within 4 %. The samples at 105 C, where the first channel reached +4.17 %, were not run with the final pair, so this crossing is not shown to pass, and it stands in signoff/pending.
+The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was first run at the default reltol with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF: nine samples at -40 C gave zero codes of 0 or -1 LSB and +0.6 V and -0.6 V codes of +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. With the final 3 x 0.5 um pair and reltol = 3e-4 (design of commit d7bacdb, ``signoff sim -j 6 bench/crossed_channel.toml mismatch``, twenty samples) it gave zero codes of -1 to +1 LSB, -0.6 V codes of +2.86 to +3.91 % and +0.6 V codes of +3.39 to +4.17 %, and the raw offset ran from -9 to +4 LSB. Sample 2 at 105 C converted +0.6 V to 400 and -0.6 V to -395: a gain of +3.5 %, the top-plate parasitic's (about 37 fF on the cap-low array), and 2.5 LSB between the two sides, so its +0.6 V code is 4.17 % high against the 4 % limit, the first channel's figure again. At -40 C every sample held 3.39 to 3.65 %. The crossing therefore still fails mismatch_plus by 0.17 %, and stands in signoff/pending. The 1 x 0.35 um pair takes about 7 fF off each plate, 0.7 % of gain, which is the way back to a margin here and towards D2.
 
 The limits are 110 ohm and 1.2 ns, a margin of at least 0 mV, 12 ns, 15 ns, 10 mV and 100 uV, and 20 ps. The closest are Ron at ss, 105 C with low passives and the time constant at ff with high passives, where the cap-high array meets a fast switch.
