@@ -67,7 +67,7 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 
 ## Run time
 
-The CI run of commit d7bacdb took 3670 s of wall time on 8 cores, and everything it ran added up to 22349 s of CPU time (6.2 hours); the power deck, 9.5 us of the channel, ran last, for about 20 minutes, the last of them alone. That is well over the 2.5 hours aimed at. The CI simulates 147 us of the channel, 86 us of it in the twenty mismatch samples, which comes to about 150 s of CPU time per microsecond with eight runs at once. The extracted core costs about 20 % against the schematic (the zero deck at tt: 459 s against 375 s, side by side on a loaded machine) and reltol = 3e-4 about 20 % against the default. The CI run of the first channel (commit 398b08c) took 1245 s of wall time and 5760 s of summed simulation time. signoff/core.toml adds DRC, LVS, extraction, sixteen short runs of the core and the two faults. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
+The CI run of commit d7bacdb took 3670 s of wall time on 8 cores, and everything it ran added up to 22349 s of CPU time (6.2 hours); the power deck, 9.5 us of the channel, ran last, for about 20 minutes, the last of them alone. That is well over the 2.5 hours aimed at. The CI simulates 147 us of the channel, 86 us of it in the twenty mismatch samples, which comes to about 150 s of CPU time per microsecond with eight runs at once. The extracted core costs about 20 % against the schematic (the zero deck at tt, `signoff sim signoff/tsusyncsampler.toml zero --corner tt` with and without `--schematic`: 459 s against 375 s, side by side on a loaded machine) and reltol = 3e-4 about 20 % against the default (690 s against 579 s for one mismatch deck, at different loads, in doc/design_notes.rst). The CI run of the first channel (commit 398b08c) took 1245 s of wall time and 5760 s of summed simulation time. signoff/core.toml adds DRC, LVS, extraction, sixteen short runs of the core and the two faults. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
 
 ## Repository
 
