@@ -53,7 +53,7 @@ JOBS ?= 2
 crossed:
 	signoff sim -j $(JOBS) bench/blocks/crossed.toml $$($(BENCH_NAMES) bench/blocks/crossed.toml) --corner $(CROSSINGS)
 
-# twenty whole-channel runs, about ten CPU minutes each
+# twenty whole-channel runs, about five CPU minutes each
 crossed-channel: cosim
 	signoff sim -j $(JOBS) bench/crossed_channel.toml mismatch
 

@@ -8,10 +8,12 @@
 .param tburst = {tfirst + 43*tclk}
 .param tsample = {tburst + 8*tclk}
 
-* supplies; the bench's own buffers have a supply of their own, left out of the power
+* Each deck's .tran allows steps of up to 5 ns, not only its 0.5 ns print step, so the quiet
+* stretches between clock edges take fewer points; it gave the same codes.
+
+* supplies
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
-Vbench vbench 0 {vdd}
 
 * references from 0.8 V through 50 ohm
 Vref refsource 0 {vref}
@@ -19,17 +21,15 @@ Rref refsource vref 50
 Vrefcm cmsource 0 {vref}
 Rrefcm cmsource vrefcm 50
 
-* clk0 and clk90 through identical kit buffers
-Vclk0 clk0source 0 pulse(0 {vdd} {tfirst} 100p 100p {tclk/2 - 100p} {tclk})
-Vclk90 clk90source 0 pulse(0 {vdd} {tfirst + tclk/4} 100p 100p {tclk/2 - 100p} {tclk})
-Xclk0 clk0source 0 0 vbench vbench clk0 sky130_fd_sc_hd__buf_4
-Xclk90 clk90source 0 0 vbench vbench clk90 sky130_fd_sc_hd__buf_4
+* clk0 and clk90 with the 100 ps edges of a clock tree, straight from the sources
+* Kit buffers here cost about a sixth of the Newton iterations and give the channel nothing
+* that its own clock buffers (clkgate) do not.
+Vclk0 clk0 0 pulse(0 {vdd} {tfirst} 100p 100p {tclk/2 - 100p} {tclk})
+Vclk90 clk90 0 pulse(0 {vdd} {tfirst + tclk/4} 100p 100p {tclk/2 - 100p} {tclk})
 
 * reset, and start two periods long after calibration
-Vreset resetsource 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
-Vstart startsource 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 2*tclk} {vdd} {tstart + 2*tclk + 100p} 0)
-Xreset resetsource 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
-Xstart startsource 0 0 vbench vbench start sky130_fd_sc_hd__buf_1
+Vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
+Vstart start 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 2*tclk} {vdd} {tstart + 2*tclk + 100p} 0)
 
 Xchannel inp inn vrefcm vref clk0 clk90 start rst_n
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -13,7 +13,7 @@ Preamplifier without gain
    A 4 um tail and no integrating capacitor let the preamplifier outputs reach vdd in about 0.3 ns with little gain. A narrow 1/0.5 tail limits the current to about 8 uA a side at ss_cold and 30 uA at ff_hot, and 34 fF MIM integrating capacitors set the noise to 0.32 mV at ff_hot with the present input pair (comparator_noise, an estimate from .noise).
 
 Input pair too large for the top plates
-   The 3 x 0.5 um units loaded each plate with 10.2 fF in reset (11.2 fF at ss_cold), a third of the top-plate parasitic. Units of 1 x 0.35 um bring the reset-state load to 3.5 fF at worst (comparator_plate, ss_cold), the state that sets the converter's gain, since every DAC step happens with the comparator in reset. The raw offset grows from 7.1 to 13.5 mV rms (comparator_offset, ten samples at tt), which the calibration removes. Note that the offset also moves by up to 3.7 mV (2.4 LSB) between a 0.5 V and a 0.1 V common mode in one of those samples, which the calibration does not remove. Decision time is 6.05 ns at ss_cold and noise 0.32 mV at ff_hot.
+   The 3 x 0.5 um units loaded each plate with 10.2 fF in reset (11.2 fF at ss_cold), a third of the top-plate parasitic. Units of 1 x 0.35 um bring the reset-state load to 3.5 fF at worst (comparator_plate, ss_cold), the state that sets the converter's gain, since every DAC step happens with the comparator in reset. The raw offset grows from 7.1 to 13.5 mV rms (comparator_offset, ten samples at tt), which the calibration removes. Note that the offset also moves by up to 3.7 mV (2.4 LSB) between a 0.5 V and a 0.1 V common mode in one of those samples, which the calibration does not remove. Decision time is 6.05 ns at ss_cold and noise 0.32 mV at ff_hot. On the final comparator, whose pair returned to these units, the block benches at the four corners (``signoff sim -j 4 bench/blocks/comparator.toml comparator_decide comparator_offset comparator_kickback comparator_noise comparator_plate --corner tt,ss_cold,ss_hot,ff_hot``, schematic) give a reset-state plate load of 2.12 to 2.54 fF (ss_cold the largest), decision times of 1.47 to 5.58 ns, noise of 0.15 to 0.34 mV and kickback of at most 0.006 mV.
 
 Calibrated zero code moved by the simulator's tolerance
    With 1 x 0.35 um input units the channel's mismatch bench converted 0 V with a residual of 3 LSB in one of ten samples at 105 C on the extracted core (``signoff run signoff/tsusyncsampler.toml`` on commit d977144). The pair was blamed and grown, but the clean-clone CI runs of commit 04c5436 (2 x 0.5 um units) and 119ac86 (3 x 0.5 um, the first channel's size) gave -2 LSB in one and in two of twenty samples, while the +0.6 V and -0.6 V codes were normal and the first channel had held 0 in all twenty.
@@ -46,7 +46,7 @@ Calibrated zero code moved by the simulator's tolerance
         - -8 / -1 LSB
         - 2333 s (eight runs at once)
 
-   Every channel configuration (signoff/tsusyncsampler.toml, bench/crossed_channel.toml) now runs at reltol = 3e-4. In the clean-clone CI run of commit d7bacdb the twenty mismatch samples gave zero codes of -1 to +1 LSB and the zero bench 0 LSB at all four corners (-1 at ff_hot before), and the tone's amplitude error at tt moved from +2.57 to +1.51 %, so the default tolerance had also moved the tone's codes by a few LSB. The comparator's pair stays at 3 x 0.5 um for its smaller offset (about 7 mV rms, against 13.5 mV with 1 x 0.35 um), which leaves the block row comparator_plate_load (at most 4 fF) missed at 10.8 fF at ss_cold (``signoff sim bench/blocks/comparator.toml comparator_plate --corner ss_cold``), in signoff/pending. The smaller pair is free to return for the top-plate parasitic (D2).
+   Every channel configuration (signoff/tsusyncsampler.toml, bench/crossed_channel.toml) now runs at reltol = 3e-4. In the clean-clone CI run of commit d7bacdb the twenty mismatch samples gave zero codes of -1 to +1 LSB and the zero bench 0 LSB at all four corners (-1 at ff_hot before), and the tone's amplitude error at tt moved from +2.57 to +1.51 %, so the default tolerance had also moved the tone's codes by a few LSB. With the cause found, the pair returned to 1 x 0.35 um units for the top-plate parasitic (D2, attempt 4 under the drawn core). On the channel's options of that change (below, under the channel) the twenty mismatch samples gave zero codes of 0 to +1 LSB, +0.6 V and -0.6 V codes of +1.56 to +1.82 % and raw offsets of -19 to +11 LSB (``signoff sim -j 4 signoff/tsusyncsampler.toml mismatch``, extracted core). The larger raw offset is removed by the calibration as before.
 
 First move of the latch not found
    The plate-load bench first took the earlier of the two regeneration nodes' 0.9 vdd crossings. At ss_cold with 5 mV of input the winning node never crosses, so the measure failed. The bench now takes the point-by-point minimum of both nodes.
@@ -122,6 +122,65 @@ Wrong decisions near the end of a conversion
 Power measure on a linearized plot
    ngspice printed every measure of the power deck twice, once more after ``linearize`` in the control block, and the two differed in the fifth digit. We take the first, made on the real time steps. The first power run also used ``par()`` expressions, whose vectors ``.save`` had dropped. The power deck now integrates the supply currents alone, frames.py reads the first value of each measure, and it multiplies by the corner's voltages.
 
+Run time over its aim
+   The CI run of commit d7bacdb added up to 22349 s of CPU time (6.2 hours) against the 2.5 hours aimed at, about 150 s a simulated microsecond. ngspice's statistics (``rusage all``) for the zero deck at tt on the extracted core showed why: 501 MOSFETs, most of them in kit cells, 2804 equations, 91762 Newton iterations over 20351 accepted and 5912 rejected steps, and 72 % of the time in evaluating the devices. Changes were tried one at a time on that run deck (commit d7bacdb's, 2.6 us, in a scratch copy with signoff's .spiceinit, four to six runs at once on the 8-core machine), judged by run time and by the zero bench's figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change, added to the one above unless marked
+        - Newton iterations
+        - accepted steps
+        - run time
+        - residual / raw offset
+      * - none (reltol = 3e-4, gear)
+        - 91762
+        - 20351
+        - 406 s
+        - 0 / 0 LSB
+      * - steps of up to 5 ns, not only the 0.5 ns print step
+        - 83340
+        - 16854
+        - 370 s
+        - 0 / 0 LSB
+      * - device bypass (``bypass=1``)
+        - 83266
+        - 16865
+        - 259 s
+        - 0 / 0 LSB
+      * - KLU solver (``klu``)
+        - 83381
+        - 16882
+        - 185 to 205 s
+        - 0 / 0 LSB
+      * - ideal clock, reset and start edges instead of the bench's kit buffers
+        - 68741
+        - 14369
+        - 173 s
+        - 0 / 0 LSB
+      * - instead: steps of up to 20 ns
+        - 83380
+        - 16876
+        - 190 s
+        - 0 / 0 LSB
+      * - instead: ``itl4=20``, or ``maxord=3``
+        - 83381, 84356
+        - 16882, 16883
+        - 185 s, 220 s
+        - 0 / 0 LSB
+      * - instead: trtol 7 (``set xtrtol=7``; XSPICE lowers it to 1)
+        - 44388
+        - 8609
+        - 140 s
+        - -2 / -1 LSB
+      * - instead: trtol 3
+        - 59320
+        - 11552
+        - 177 s
+        - 0 / -1 LSB
+
+   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck.
+
 Drawn core
 ----------
 
@@ -165,8 +224,12 @@ Top-plate parasitic
         - Switch plate strips on pads (input to plate 2.77 to 2.12 fF) and the comparator's input lines re-routed (their cost 3.30 to 3.06 fF)
         - 28.1 / 29.1 (ss_hot)
         - ``signoff sim signoff/core.toml plate_load hold --corner tt,ss_hot``
+      * - 4
+        - Input pair back at 1 x 0.35 um units, once the zero-code error was traced to the solver's tolerance (it had been grown to 3 x 0.5 um meanwhile, 34.7 to 37.4 fF)
+        - 28.1 / 29.1 (ss_hot); 28.9 at ss_cold, 27.3 at ff_hot
+        - ``signoff run signoff/core.toml --only drawn,spec``
 
-   The best figure, 28.1 fF at tt and 29.1 fF at ss_hot, did not last. The input pair was grown back to the first channel's 3 x 0.5 um units while the calibrated zero code was blamed on it (see the comparator's notes, where that turned out wrong), and the final core gives 35.9 fF at tt, 37.4 fF at ss_cold, 37.1 fF at ss_hot and 34.7 fF at ff_hot (``signoff sim signoff/core.toml plate_load``), of which about 25 fF is the extracted core, 2.8 fF cmgen and 8 fF the cdac's top-plate wiring estimate. That is the first channel's figure again, so D2 is not mended: the gain at cap low stays near +3.5%. Of the core's share, about 10 fF is the main switch's drain and gate overlap, which its Ron sets: 12 um instead of 16 um gave 125 ohm at ss_hot against the 110 ohm limit. What is left would need the top-plate route estimate replaced by a drawn array, or a smaller switch paired with a stronger boost, which the device-voltage rule does not allow. The amplitude rows still hold with this parasitic, and the row stays open in signoff/pending.
+   Attempt 4 brings back attempt 3's figure: 17.4 fF of extracted core, 2.8 fF of cmgen and the cdac's 8 fF wire estimate at tt. The core's share is mostly the main switch: about 10 fF of its drain and gate overlap, which its Ron sets (12 um instead of 16 um gave 125 ohm at ss_hot against the 110 ohm limit), and its plate strips. What is left would need the top-plate route estimate replaced by a drawn array, or a smaller switch paired with a stronger boost, which the device-voltage rule does not allow. The gain from this parasitic is about +2.8 % on the cap-low array; the amplitude rows and the mismatch crossing hold with it, and the row stays open in signoff/pending with its best figure, 29.1 fF.
 
 Usable input range
    The corrected code saturates when the raw code reaches 0 or 1023, so an input on the side of the raw offset d (in LSB) saturates at (511 - |d|) LSB divided by the gain (1 + Cp/C_array). With the raw offset of the new input pair (13.5 mV rms, so about 26 LSB at three sigma, comparator_offset at tt) and Cp of 29 fF on the 1.018 pF cap-low array (a gain of +2.9%), the worst side saturates at (511 - 26) x 1.5625 mV / 1.029, about 0.74 V differential. With no offset on the cap-high array it is 0.79 V. We therefore state +/-0.73 V as the usable range. This is an estimate from the block figures named here, not a measurement of saturation, which waits for the model.
@@ -245,6 +308,6 @@ Each block's shortest bench was run once at eight crossings of the specification
 
 The decision times in the table are from the 1 x 0.35 um input pair. A last pass of comparator_decide alone with the final 3 x 0.5 um pair gave 5.81, 3.00, 5.28, 3.78, 1.94, 2.04, 4.07 and 6.07 ns in the table's order, sf_cold the slowest.
 
-The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was first run at the default reltol with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF: nine samples at -40 C gave zero codes of 0 or -1 LSB and +0.6 V and -0.6 V codes of +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. With the final 3 x 0.5 um pair and reltol = 3e-4 (design of commit d7bacdb, ``signoff sim -j 6 bench/crossed_channel.toml mismatch``, twenty samples) it gave zero codes of -1 to +1 LSB, -0.6 V codes of +2.86 to +3.91 % and +0.6 V codes of +3.39 to +4.17 %, and the raw offset ran from -9 to +4 LSB. Sample 2 at 105 C converted +0.6 V to 400 and -0.6 V to -395: a gain of +3.5 %, the top-plate parasitic's (about 37 fF on the cap-low array), and 2.5 LSB between the two sides, so its +0.6 V code is 4.17 % high against the 4 % limit, the first channel's figure again. At -40 C every sample held 3.39 to 3.65 %. The crossing therefore still fails mismatch_plus by 0.17 %, and stands in signoff/pending. The 1 x 0.35 um pair takes about 7 fF off each plate, 0.7 % of gain, which is the way back to a margin here and towards D2.
+The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was first run at the default reltol with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF: nine samples at -40 C gave zero codes of 0 or -1 LSB and +0.6 V and -0.6 V codes of +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. With the final 3 x 0.5 um pair and reltol = 3e-4 (design of commit d7bacdb, ``signoff sim -j 6 bench/crossed_channel.toml mismatch``, twenty samples) it gave zero codes of -1 to +1 LSB, -0.6 V codes of +2.86 to +3.91 % and +0.6 V codes of +3.39 to +4.17 %, and the raw offset ran from -9 to +4 LSB. Sample 2 at 105 C converted +0.6 V to 400 and -0.6 V to -395: a gain of +3.5 %, the top-plate parasitic's (about 37 fF on the cap-low array), and 2.5 LSB between the two sides, so its +0.6 V code is 4.17 % high against the 4 % limit, the first channel's figure again. At -40 C every sample held 3.39 to 3.65 %. The crossing therefore still fails mismatch_plus by 0.17 %, and stands in signoff/pending. The 1 x 0.35 um pair takes about 7 fF off each plate, 0.7 % of gain, which is the way back to a margin here and towards D2. With that pair back (Cp 27.3 to 29.1 fF) and the channel's faster options (klu, bypass, 5 ns steps, ideal bench edges), the same twenty samples (``signoff sim -j 4 bench/crossed_channel.toml mismatch``, extracted core) gave zero codes of -1 to +1 LSB, +0.6 V and -0.6 V codes of +2.60 to +3.13 % each, and raw offsets of -20 to +12 LSB. The worst is sample 4 at 105 C, +3.13 % on both sides, so the crossing now meets every mismatch row with 0.87 % to spare.
 
 The limits are 110 ohm and 1.2 ns, a margin of at least 0 mV, 12 ns, 15 ns, 10 mV and 100 uV, and 20 ps. The closest are Ron at ss, 105 C with low passives and the time constant at ff with high passives, where the cap-high array meets a fast switch.

@@ -20,8 +20,8 @@ P2_TAP = 11770
 TAIL = 10200
 
 # input pair unit in um; the pair's rows, channel and lines follow from it
-PAIR_W = 3
-PAIR_L = 0.5
+PAIR_W = 1
+PAIR_L = 0.35
 UNIT_W = int(round(PAIR_W * 1000))
 UNIT_L = int(round(PAIR_L * 1000))
 
