@@ -179,7 +179,7 @@ Run time over its aim
         - 177 s
         - 0 / -1 LSB
 
-   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck.
+   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. A tighter one does not: with chgtol at 1e-15 instead of 1e-14, on the final deck, the zero deck gave the same residual and raw offset (0 and 0 LSB) and a held difference within 1 uV, in 130267 iterations against 68741. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck.
 
 Drawn core
 ----------
@@ -197,6 +197,40 @@ Systematic offset from the StrongARM's routing
 
 Input against the plate in the switch
    Full met1 straps on neighbouring source and drain strips, 0.21 um apart, put 2.77 fF between the switch's input and its plate (the bootswitch cell's own extraction). That is top-plate parasitic, because the input is driven through 500 ohm, and it feeds the moving tone onto the held plate. The plate strips now use four contact pads and a narrow met2 strap, which gives 2.12 fF at the same strip resistance. The device and its li strips alone extract 1.15 fF, so metal on both sides cannot go much lower.
+
+Held amplitude followed the step limit
+   The hold bench of signoff/core.toml ran at the default reltol of 1e-3 with steps of at most 20 ps, which cost about 140 s a corner and, with its fault, an eighth of CI's CPU time. Allowed steps of up to 0.5 ns and then 0.1 ns, it moved the held amplitude error by up to 0.4 % (ff_hot: -1.07 % at 20 ps, -0.66 % at 0.1 and 0.5 ns), so the figure was following the solver, not the circuit. At reltol = 3e-4, with KLU and bypass as in the channel, 20 ps and 100 ps steps agree to 0.05 % (``signoff sim signoff/core.toml hold --corner tt,ss_hot,ss_cold,ff_hot``, extracted core):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - reltol, largest step
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_hot
+      * - 1e-3, 20 ps (the CI run of 5a0953a)
+        - -1.19 %
+        - -1.69 %
+        - -1.66 %
+        - -1.07 %
+      * - 1e-3, 100 ps
+        - -1.25 %
+        - -1.77 %
+        - -1.73 %
+        - -0.66 %
+      * - 3e-4, 20 ps
+        - -1.12 %
+        - -1.76 %
+        - -1.73 %
+        - -0.99 %
+      * - 3e-4, 100 ps
+        - -1.16 %
+        - -1.74 %
+        - -1.74 %
+        - -0.98 %
+
+   signoff/core.toml now runs at reltol = 3e-4 with ``klu bypass=1``, and the hold deck steps up to 100 ps: 98 s of CPU time for the four corners against 344 s at 20 ps. The decision times moved by at most 0.01 ns, and both faults are still caught (held amplitude -2.37 to -2.74 % with the plate beside ``track``, decision time 20.7 ns at ss_cold with the plain pair; ``signoff run signoff/core.toml --only faults``).
 
 Top-plate parasitic
    The plate_parasitic row of signoff/core.toml (at most 25 fF per side) is missed. The plate_load bench drives each pair of plates in antiphase, so a capacitor between them counts twice, as it does in the converter's differential steps. The attempts, each measured by that bench:

@@ -45,7 +45,8 @@ Xarrayn topn 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
 Xcommon vrefcm vcm 0 topp topn vdd 0 cmgen
 
 .option method=gear
-.tran 20p {tread_q + 1n}
+* steps of up to 100 ps: the held figures agree with 20 ps to 0.05 % at reltol 3e-4
+.tran 20p {tread_q + 1n} 0 0.1n
 .save v(topp) v(topn)
 
 .control
