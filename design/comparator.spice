@@ -8,7 +8,7 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 
 * input pair, four units a side for the common centroid
 * lvt because a plain pfet is below threshold at 0.6 V, 1.6 V and ss_cold.
-* 1 x 0.35 um units load a plate with 3.5 fF in reset, against about 10 fF for 3 x 0.5 um,
+* 1 x 0.35 um units load a plate with at most 2.6 fF in reset, against about 10 fF for 3 x 0.5 um,
 * and that load is top-plate parasitic. The offset is about 13.5 mV rms, which the
 * calibration removes.
 xinp1 pre_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -179,7 +179,7 @@ Run time over its aim
         - 177 s
         - 0 / -1 LSB
 
-   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. A tighter one does not: with chgtol at 1e-15 instead of 1e-14, on the final deck, the zero deck gave the same residual and raw offset (0 and 0 LSB) and a held difference within 1 uV, in 130267 iterations against 68741. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck.
+   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. A tighter one does not: with chgtol at 1e-15 instead of 1e-14, on the final deck, the zero deck gave the same residual and raw offset (0 and 0 LSB) and a held difference within 1 uV, in 130267 iterations against 68741. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck. In clean-clone CI runs the summed CPU time fell from 22349 s (commit d7bacdb) to 9127 s with these changes (commit 5a0953a), still over the 2.5 hours aimed at, and to 8356 s (2.32 hours, 1327 s of wall time) once the core's hold bench was mended too (commit 2daca76, see the drawn core's notes).
 
 Drawn core
 ----------
@@ -340,7 +340,7 @@ Each block's shortest bench was run once at eight crossings of the specification
      - 0.51 / 27.8
      - 0.026
 
-The decision times in the table are from the 1 x 0.35 um input pair. A last pass of comparator_decide alone with the final 3 x 0.5 um pair gave 5.81, 3.00, 5.28, 3.78, 1.94, 2.04, 4.07 and 6.07 ns in the table's order, sf_cold the slowest.
+The decision times in the table are from the 1 x 0.35 um input pair, which is the final one again. While the pair was 3 x 0.5 um, a pass of comparator_decide alone gave 5.81, 3.00, 5.28, 3.78, 1.94, 2.04, 4.07 and 6.07 ns in the table's order, sf_cold the slowest.
 
 The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was first run at the default reltol with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF: nine samples at -40 C gave zero codes of 0 or -1 LSB and +0.6 V and -0.6 V codes of +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. With the final 3 x 0.5 um pair and reltol = 3e-4 (design of commit d7bacdb, ``signoff sim -j 6 bench/crossed_channel.toml mismatch``, twenty samples) it gave zero codes of -1 to +1 LSB, -0.6 V codes of +2.86 to +3.91 % and +0.6 V codes of +3.39 to +4.17 %, and the raw offset ran from -9 to +4 LSB. Sample 2 at 105 C converted +0.6 V to 400 and -0.6 V to -395: a gain of +3.5 %, the top-plate parasitic's (about 37 fF on the cap-low array), and 2.5 LSB between the two sides, so its +0.6 V code is 4.17 % high against the 4 % limit, the first channel's figure again. At -40 C every sample held 3.39 to 3.65 %. The crossing therefore still fails mismatch_plus by 0.17 %, and stands in signoff/pending. The 1 x 0.35 um pair takes about 7 fF off each plate, 0.7 % of gain, which is the way back to a margin here and towards D2. With that pair back (Cp 27.3 to 29.1 fF) and the channel's faster options (klu, bypass, 5 ns steps, ideal bench edges), the same twenty samples (``signoff sim -j 4 bench/crossed_channel.toml mismatch``, extracted core) gave zero codes of -1 to +1 LSB, +0.6 V and -0.6 V codes of +2.60 to +3.13 % each, and raw offsets of -20 to +12 LSB. The worst is sample 4 at 105 C, +3.13 % on both sides, so the crossing now meets every mismatch row with 0.87 % to spare.
 

@@ -75,7 +75,7 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
    * - D2
      - The top-plate parasitic added up to 37 fF (switch 12, comparator 11, cmgen 4, wires 11) against 25 fF. At ss with cap low the gain reached about +3.4%, and the channel's mismatch bench at that crossing gave +0.6 V codes up to +4.17%.
      - Breaks mismatch_plus at the ss, low-passives crossing
-     - Partly mended. Comparator input units of 1 x 0.35 um, 1 um cmgen switches and low-coupling plate wiring bring Cp to 27.3 to 29.1 fF (the pair was grown to 3 x 0.5 um for a while, when a zero-code error that came from the simulator's tolerance was blamed on it, and returned in a fourth attempt). That is still over 25 fF: most of the extracted core's 17 to 18 fF is the main switch, whose width its Ron sets, and 8 fF is the cdac's wire estimate. Cp is measured per side by the plate_load bench of signoff/core.toml on the extracted core, with cmgen and the cdac's own wiring, and printed by part. The row stands in signoff/pending after four recorded attempts, with its best figure.
+     - Partly mended. Comparator input units of 1 x 0.35 um, 1 um cmgen switches and low-coupling plate wiring bring Cp to 27.3 to 29.1 fF (the pair was grown to 3 x 0.5 um for a while, when a zero-code error that came from the simulator's tolerance was blamed on it, and returned in a fourth attempt). That is still over 25 fF: most of the extracted core's 17 to 18 fF is the main switch, whose width its Ron sets, and 10 fF are the wire estimates of the undrawn cdac (8 fF) and cmgen (2 fF). Cp is measured per side by the plate_load bench of signoff/core.toml on the extracted core, with cmgen and the cdac's own wiring, and printed by part. The row stands in signoff/pending after four recorded attempts, with its best figure.
      - plate_parasitic row of signoff/core.toml; the channel mismatch bench at the ss, low-passives crossing (make crossed-channel, twenty samples on the extracted core with the final pair), which gives +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB, every mismatch row met, recorded in doc/design_notes.rst.
    * - D3
      - At full-scale input (0.9 V) and ss_cold, the early bottom-plate pull-down kicked the floating bootstrap plates up through its gate overlap as the gate reached ground, and top minus gate peaked at 1.724 V against vdd + 0.1 V.

@@ -19,29 +19,29 @@ Constant-VGS bootstrapped NMOS switches track the tone for eight periods and ope
 
 ## Results
 
-Figures of the whole channel on transistors, with the drawn core simulated from its extracted netlist (capacitance only) and the other blocks from schematic netlists with estimated wire loads. Every figure below comes from the CI run of commit d7bacdb (`bash .ci/run` on a clean clone, `signoff run` on signoff/tsusyncsampler.toml and signoff/core.toml), with the channel's benches at an ngspice reltol of 3e-4 (see below). Mismatch rows are ten fixed-seed samples at 1.6 V, ss, -40 and 105 C.
+Figures of the whole channel on transistors, with the drawn core simulated from its extracted netlist (capacitance only) and the other blocks from schematic netlists with estimated wire loads. Every figure below comes from the CI run of commit 2daca76 (`bash .ci/run` on a clean clone, `signoff run` on signoff/tsusyncsampler.toml and signoff/core.toml), with the benches at an ngspice reltol of 3e-4 (see below). Mismatch rows are ten fixed-seed samples at 1.6 V, ss, -40 and 105 C.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Amplitude of the 24 MHz tone from I and Q (worst of two pairs) | +/-4 % | +1.51 % | +0.49 % | +0.22 % | +2.77 % |
-| Conversion finished after the sampling edge (worst of four) | 500 ns | 437.5 ns | 437.0 ns | 437.0 ns | 437.5 ns |
+| Amplitude of the 24 MHz tone from I and Q (worst of two pairs) | +/-4 % | +0.92 % | -0.32 % | -0.24 % | +1.84 % |
+| Conversion finished after the sampling edge (worst of four) | 500 ns | 437.1 ns | 436.8 ns | 436.9 ns | 437.2 ns |
 | Flag on the settled tone, second pair | 0 | 0 | 0 | 0 | 0 |
 | Flag on the 24.3 MHz tone, second pair | 1 | 1 | 1 | 1 | 1 |
 | Residual code of 0 V after calibration | +/-1 LSB | 0 | 0 | 0 | 0 |
 | Raw offset before calibration | none | 0 | 0 | 0 | 0 |
-| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | 12.5 uW |  |  |  |
-| Core alone: tone held on the plates at an I and a Q edge | +/-2 % | -1.20 % | -1.67 % | -1.71 % | -1.08 % |
-| Core alone: decision of one LSB on floating plates | 12 ns | 3.28 ns | 7.74 ns | 5.40 ns | 2.12 ns |
-| Core with cmgen and cdac wiring: top-plate parasitic a side | 25 fF | 35.9 fF | 37.4 fF | 37.1 fF | 34.7 fF |
+| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | 12.3 uW |  |  |  |
+| Core alone: tone held on the plates at an I and a Q edge | +/-2 % | -1.16 % | -1.74 % | -1.74 % | -0.98 % |
+| Core alone: decision of one LSB on floating plates | 12 ns | 2.97 ns | 6.81 ns | 4.90 ns | 1.91 ns |
+| Core with cmgen and cdac wiring: top-plate parasitic a side | 25 fF | 28.1 fF | 28.9 fF | 29.1 fF | 27.3 fF |
 
 | Mismatch row (20 samples) | Limit | Range |
 |---|---|---|
-| Residual code of 0 V | +/-1 LSB | -1 to +1 |
-| Code of +0.6 V against ideal | +/-4 % | +2.08 to +2.60 % |
-| Code of -0.6 V against ideal | +/-4 % | +1.56 to +2.08 % |
-| Raw offset | none | -8 to +4 LSB |
+| Residual code of 0 V | +/-1 LSB | 0 to +1 |
+| Code of +0.6 V against ideal | +/-4 % | +1.56 to +1.82 % |
+| Code of -0.6 V against ideal | +/-4 % | +1.56 to +1.82 % |
+| Raw offset | none | -19 to +11 LSB |
 
-Every row of the channel that has a bench is met on the extracted core. The channel's benches run at reltol = 3e-4: at ngspice's default of 1e-3 the plates and the preamplifier's outputs settle only to about a millivolt at each step, against 1.5 mV of plate difference for one LSB, and the calibrated zero code under mismatch moved by 2 LSB in two of twenty samples in the CI run of commit 119ac86. Rerun at 3e-4, 1e-4 and 1e-5, those two samples gave 0 and -1 LSB at all three (doc/design_notes.rst). The stretch row of 2% amplitude error is missed at ff_hot (+2.77 %), and the core's top-plate parasitic is 34.7 to 37.4 fF against 25 fF (D2 in doc/design_review.rst), which also leaves the channel's mismatch bench at ss, 1.6 V, res and cap low (outside CI) at +4.17 % for +0.6 V in one of twenty samples, against 4 %. The model, the logic bench and the sequencer's flow are not built yet, and stand with every other open item in signoff/pending.
+Every row of the channel that has a bench is met on the extracted core, and so is the stretch row of 2 % amplitude error (ff_hot the worst). The benches run at reltol = 3e-4: at ngspice's default of 1e-3 the plates and the preamplifier's outputs settle only to about a millivolt at each step, against 1.5 mV of plate difference for one LSB, and the calibrated zero code under mismatch moved by 2 LSB in two of twenty samples in the CI run of commit 119ac86. Rerun at 3e-4, 1e-4 and 1e-5, those two samples gave 0 and -1 LSB at all three (doc/design_notes.rst). The core's top-plate parasitic is 27.3 to 29.1 fF against 25 fF (D2 in doc/design_review.rst), after four recorded attempts. The channel's mismatch bench at ss, 1.6 V, res and cap low (outside CI, `make crossed-channel`) meets every mismatch row with that parasitic: +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB in twenty samples. The model, the logic bench and the sequencer's flow are not built yet, and stand with every other open item in signoff/pending.
 
 ## Drawn core
 
@@ -67,7 +67,7 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 
 ## Run time
 
-The CI run of commit d7bacdb took 3670 s of wall time on 8 cores, and everything it ran added up to 22349 s of CPU time (6.2 hours); the power deck, 9.5 us of the channel, ran last, for about 20 minutes, the last of them alone. That is well over the 2.5 hours aimed at. The CI simulates 147 us of the channel, 86 us of it in the twenty mismatch samples, which comes to about 150 s of CPU time per microsecond with eight runs at once. The extracted core costs about 20 % against the schematic (the zero deck at tt, `signoff sim signoff/tsusyncsampler.toml zero --corner tt` with and without `--schematic`: 459 s against 375 s, side by side on a loaded machine) and reltol = 3e-4 about 20 % against the default (690 s against 579 s for one mismatch deck, at different loads, in doc/design_notes.rst). The CI run of the first channel (commit 398b08c) took 1245 s of wall time and 5760 s of summed simulation time. signoff/core.toml adds DRC, LVS, extraction, sixteen short runs of the core and the two faults. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
+The CI run of commit 2daca76 took 1327 s of wall time on 8 cores, and everything it ran added up to 8356 s of CPU time (2.32 hours), within the 30 minutes and 2.5 hours aimed at. The channel's benches use the KLU solver and device bypass, steps of up to 5 ns, and ideal clock, reset and start edges from the bench's sources; on the zero deck that takes 2.3 times less time than before, with the same codes (doc/design_notes.rst, "Run time over its aim"). The core's benches use the same options, and its hold deck steps up to 100 ps. The CI simulates 147 us of the channel, 86 us of it in the twenty mismatch samples. For comparison, the CI run of commit 5a0953a (the channel as now, the core's benches still at the default reltol with 20 ps steps) took 1600 s and 9127 s of CPU time, and that of commit d7bacdb, before either change, 3670 s and 22349 s. signoff/core.toml adds DRC, LVS, extraction, twelve short runs of the core and the two faults. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
 
 ## Repository
 
