@@ -342,6 +342,6 @@ Each block's shortest bench was run once at eight crossings of the specification
 
 The decision times in the table are from the 1 x 0.35 um input pair, which is the final one again. While the pair was 3 x 0.5 um, a pass of comparator_decide alone gave 5.81, 3.00, 5.28, 3.78, 1.94, 2.04, 4.07 and 6.07 ns in the table's order, sf_cold the slowest.
 
-The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was first run at the default reltol with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF: nine samples at -40 C gave zero codes of 0 or -1 LSB and +0.6 V and -0.6 V codes of +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. With the final 3 x 0.5 um pair and reltol = 3e-4 (design of commit d7bacdb, ``signoff sim -j 6 bench/crossed_channel.toml mismatch``, twenty samples) it gave zero codes of -1 to +1 LSB, -0.6 V codes of +2.86 to +3.91 % and +0.6 V codes of +3.39 to +4.17 %, and the raw offset ran from -9 to +4 LSB. Sample 2 at 105 C converted +0.6 V to 400 and -0.6 V to -395: a gain of +3.5 %, the top-plate parasitic's (about 37 fF on the cap-low array), and 2.5 LSB between the two sides, so its +0.6 V code is 4.17 % high against the 4 % limit, the first channel's figure again. At -40 C every sample held 3.39 to 3.65 %. The crossing therefore still fails mismatch_plus by 0.17 %, and stands in signoff/pending. The 1 x 0.35 um pair takes about 7 fF off each plate, 0.7 % of gain, which is the way back to a margin here and towards D2. With that pair back (Cp 27.3 to 29.1 fF) and the channel's faster options (klu, bypass, 5 ns steps, ideal bench edges), the same twenty samples (``signoff sim -j 4 bench/crossed_channel.toml mismatch``, extracted core) gave zero codes of -1 to +1 LSB, +0.6 V and -0.6 V codes of +2.60 to +3.13 % each, and raw offsets of -20 to +12 LSB. The worst is sample 4 at 105 C, +3.13 % on both sides, so the crossing now meets every mismatch row with 0.87 % to spare.
+The channel's mismatch bench at ss, 1.6 V, res and cap low (``make crossed-channel``, bench/crossed_channel.toml, extracted core) was first run at the default reltol with the 1 x 0.35 um input pair, whose top-plate parasitic was 28 to 29 fF: nine samples at -40 C gave zero codes of 0 or -1 LSB and +0.6 V and -0.6 V codes of +2.60 to +2.86 %, against +3.39 to +4.17 % for the first channel. With the 3 x 0.5 um pair of that time and reltol = 3e-4 (design of commit d7bacdb, ``signoff sim -j 6 bench/crossed_channel.toml mismatch``, twenty samples) it gave zero codes of -1 to +1 LSB, -0.6 V codes of +2.86 to +3.91 % and +0.6 V codes of +3.39 to +4.17 %, and the raw offset ran from -9 to +4 LSB. Sample 2 at 105 C converted +0.6 V to 400 and -0.6 V to -395: a gain of +3.5 %, the top-plate parasitic's (about 37 fF on the cap-low array), and 2.5 LSB between the two sides, so its +0.6 V code is 4.17 % high against the 4 % limit, the first channel's figure again. At -40 C every sample held 3.39 to 3.65 %. The crossing then failed mismatch_plus by 0.17 %, and stood in signoff/pending. The 1 x 0.35 um pair takes about 7 fF off each plate, 0.7 % of gain, which is the way back to a margin here and towards D2. With that pair back (Cp 27.3 to 29.1 fF) and the channel's faster options (klu, bypass, 5 ns steps, ideal bench edges), the same twenty samples (``signoff sim -j 4 bench/crossed_channel.toml mismatch``, extracted core) gave zero codes of -1 to +1 LSB, +0.6 V and -0.6 V codes of +2.60 to +3.13 % each, and raw offsets of -20 to +12 LSB. The worst is sample 4 at 105 C, +3.13 % on both sides, so the crossing now meets every mismatch row with 0.87 % to spare.
 
 The limits are 110 ohm and 1.2 ns, a margin of at least 0 mV, 12 ns, 15 ns, 10 mV and 100 uV, and 20 ps. The closest are Ron at ss, 105 C with low passives and the time constant at ff with high passives, where the cap-high array meets a fast switch.
