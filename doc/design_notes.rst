@@ -179,7 +179,7 @@ Run time over its aim
         - 177 s
         - 0 / -1 LSB
 
-   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. A tighter one does not: with chgtol at 1e-15 instead of 1e-14, on the final deck, the zero deck gave the same residual and raw offset (0 and 0 LSB) and a held difference within 1 uV, in 130267 iterations against 68741. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck. In clean-clone CI runs the summed CPU time fell from 22349 s (commit d7bacdb) to 9127 s with these changes (commit 5a0953a), still over the 2.5 hours aimed at, and to 8356 s (2.32 hours, 1327 s of wall time) once the core's hold bench was mended too (commit 2daca76, see the drawn core's notes). The next run of the same design (commit fd968d9, equal figures) took 9350 s (2.60 hours) and 1525 s of wall time, so the sum sits on the aim and moves with the machine's load. The zero deck's four runs took 166 s each on average among CI's eight at once, and the one at tt 115 s with one other run beside it, so .ci/run now leaves two cores free where there are more than four: the CI run of 485a0a1 took 1829 s of wall time and 8631 s of CPU time (2.40 hours), within the spread of the runs with eight at once and 29 s over the 30 minutes of wall time aimed at. Three runs of the same design thus gave 8356 to 9350 s, around the 2.5 hours aimed at. Most of a quiet period's 168 time steps fall on the four clock edges, where clkgate's kit cells switch on every edge of the free-running clocks (the zero deck's steps by phase of the period), so that is where a faster channel bench would come from.
+   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. A tighter one does not: with chgtol at 1e-15 instead of 1e-14, on the final deck, the zero deck gave the same residual and raw offset (0 and 0 LSB) and a held difference within 1 uV, in 130267 iterations against 68741. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck. In clean-clone CI runs the summed CPU time fell from 22349 s (commit d7bacdb) to 9127 s with these changes (commit 5a0953a), still over the 2.5 hours aimed at, and to 8356 s (2.32 hours, 1327 s of wall time) once the core's hold bench was mended too (commit 2daca76, see the drawn core's notes). The next run of the same design (commit fd968d9, equal figures) took 9350 s (2.60 hours) and 1525 s of wall time, so the sum sits on the aim and moves with the machine's load. The zero deck's four runs took 166 s each on average among CI's eight at once, and the one at tt 115 s with one other run beside it, so .ci/run now leaves two cores free where there are more than four: the CI run of 485a0a1 took 1829 s of wall time and 8631 s of CPU time (2.40 hours), within the spread of the runs with eight at once and 29 s over the 30 minutes of wall time aimed at. The run of 588b2a0, the same again with six at once, took 1744 s of wall time and 8785 s of CPU time (2.44 hours). Four runs of the same design thus gave 8356 to 9350 s, around the 2.5 hours aimed at. Most of a quiet period's 168 time steps fall on the four clock edges, where clkgate's kit cells switch on every edge of the free-running clocks (the zero deck's steps by phase of the period), so that is where a faster channel bench would come from.
 
 Drawn core
 ----------

@@ -69,7 +69,7 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 
 The CI run of commit 485a0a1 took 1829 s of wall time on 8 cores, with six runs at once, and everything it ran added up to 8631 s of CPU time (2.40 hours): within the 2.5 hours of CPU time aimed at, and 29 s over the 30 minutes of wall time. The channel's benches use the KLU solver and device bypass, steps of up to 5 ns, and ideal clock, reset and start edges from the bench's sources; on the zero deck that takes 2.3 times less time than before, with the same codes (doc/design_notes.rst, "Run time over its aim"). The core's benches use the same options, and its hold deck steps up to 100 ps. The CI simulates 147 us of the channel, 86 us of it in the twenty mismatch samples.
 
-The summed CPU time depends on how many runs share the machine. With eight at once, the same design took 1327 s of wall time and 8356 s of CPU time (2.32 hours) in the CI run of commit 2daca76, and 1525 s and 9350 s (2.60 hours) in that of commit fd968d9, with equal figures; the zero deck's four runs took 166 s each on average among eight at once (fd968d9), and the one at tt 115 s with one other run beside it. `.ci/run` therefore leaves two cores free where there are more than four; with six runs at once the sum was 8631 s, within the spread of the runs with eight. The sum sits close to its limit, and the clock network's cost at every edge (doc/design_notes.rst) is where a faster channel bench would come from. For comparison, the CI run of commit 5a0953a (the channel as now, the core's benches still at the default reltol with 20 ps steps) took 1600 s and 9127 s, and that of commit d7bacdb, before either change, 3670 s and 22349 s. signoff/core.toml adds DRC, LVS, extraction, twelve short runs of the core and the two faults. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
+The summed CPU time depends on how many runs share the machine. With eight at once, the same design took 1327 s of wall time and 8356 s of CPU time (2.32 hours) in the CI run of commit 2daca76, and 1525 s and 9350 s (2.60 hours) in that of commit fd968d9, with equal figures; the zero deck's four runs took 166 s each on average among eight at once (fd968d9), and the one at tt 115 s with one other run beside it. `.ci/run` therefore leaves two cores free where there are more than four; with six runs at once the sum was 8631 s in the run of 485a0a1 and 8785 s (2.44 hours, 1744 s of wall time) in that of 588b2a0, within the spread of the runs with eight. The sum sits close to its limit, and the clock network's cost at every edge (doc/design_notes.rst) is where a faster channel bench would come from. For comparison, the CI run of commit 5a0953a (the channel as now, the core's benches still at the default reltol with 20 ps steps) took 1600 s and 9127 s, and that of commit d7bacdb, before either change, 3670 s and 22349 s. signoff/core.toml adds DRC, LVS, extraction, twelve short runs of the core and the two faults. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
 
 ## Repository
 
