@@ -6,6 +6,6 @@ tsusyncsampler detuned: calibration, then two I/Q pairs of a 0.4 V-peak 24.3 MHz
 .param theta = 60
 .include tone_source.spice
 
-.tran 0.5n {tburst + 79.5*tclk} 0 5n
+.tran 0.5n {tburst + 79.5*tclk} 0 {tstepmax}
 .include record.spice
 .end

@@ -9,6 +9,6 @@ Vinputn sourcen 0 pwl(0 0.5 {tplus} 0.5 {tplus + 1n} 0.2 {tminus} 0.2 {tminus + 
 Rsourcep sourcep inp 500
 Rsourcen sourcen inn 500
 
-.tran 0.5n {tburst + 59.5*tclk} 0 5n
+.tran 0.5n {tburst + 59.5*tclk} 0 {tstepmax}
 .include record.spice
 .end

@@ -14,7 +14,7 @@ tsusyncsampler power: calibration, one burst of four I/Q pairs, then 1 us idle
 .csparam tquiet = {tidle + 200n}
 .csparam tstop = {tstop}
 
-.tran 0.5n {tstop} 0 5n
+.tran 0.5n {tstop} 0 {tstepmax}
 .include record.spice
 
 * Measures run in the control block, on the real time steps of the first plot. As .meas

@@ -8,8 +8,9 @@
 .param tburst = {tfirst + 43*tclk}
 .param tsample = {tburst + 8*tclk}
 
-* Each deck's .tran allows steps of up to 5 ns, not only its 0.5 ns print step, so the quiet
-* stretches between clock edges take fewer points; it gave the same codes.
+* largest step of every deck's .tran, not only its 0.5 ns print step, so the quiet stretches
+* between clock edges take fewer points; it gave the same codes
+.param tstepmax = 5n
 
 * supplies
 Vdd vdd 0 {vdd}

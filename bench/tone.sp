@@ -5,6 +5,6 @@ tsusyncsampler tone: calibration, then two I/Q pairs of a 0.4 V-peak 24 MHz tone
 .param theta = 30
 .include tone_source.spice
 
-.tran 0.5n {tburst + 79.5*tclk} 0 5n
+.tran 0.5n {tburst + 79.5*tclk} 0 {tstepmax}
 .include record.spice
 .end

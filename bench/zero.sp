@@ -6,6 +6,6 @@ Vinput common 0 0.5
 Rsourcep common inp 500
 Rsourcen common inn 500
 
-.tran 0.5n {tburst + 19.5*tclk} 0 5n
+.tran 0.5n {tburst + 19.5*tclk} 0 {tstepmax}
 .include record.spice
 .end
