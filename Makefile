@@ -5,7 +5,7 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 COSIM := build/cosim/sequencer_cosim.so
 CORNER ?= tt
 
-.PHONY: all lint cosim model logic flow sweeps plots layout blocks crossed crossed-channel burst test signoff clean
+.PHONY: all lint cosim model logic flow sweeps plots layout blocks crossed crossed-channel stress burst test signoff clean
 
 all: lint cosim model layout
 
@@ -90,6 +90,15 @@ crossed:
 # twenty whole-channel runs, about five CPU minutes each
 crossed-channel: cosim
 	signoff sim -j $(JOBS) bench/crossed_channel.toml mismatch
+
+# junction bias and rail excursions of the extracted core at the switch's stress corners, outside
+# CI: six runs of about 35 s of CPU each
+STRESS_CORNERS = ss_cold,ff_hot,ss_cold_high_supply
+STRESS_OUT = build/run/stress
+
+stress: layout
+	signoff sim -j $(JOBS) bench/core/stress.toml stress --corner $(STRESS_CORNERS) --at vin=0.1,0.9 --out $(STRESS_OUT)
+	python3 bench/core/junctions.py --summary $(STRESS_OUT) --expect 6
 
 burst: cosim
 	signoff sim signoff/tsusyncsampler.toml tone --corner $(CORNER)
