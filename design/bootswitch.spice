@@ -37,9 +37,10 @@ xboot top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xhold bottom late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top plate recharge
-* Weak and long. A strong one would pull the top plate to vdd while the input device is still on,
-* and the bottom plate would drag the input down just as the switch opens.
-xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Two fingers of 1 um, top plate on the shared middle strip. The gate fall drags the top plate down
+* through xtop, and at low inputs it sat up to 0.56 V under vdd (ff_hot), which forward-biased this
+* device's vdd diffusion into the boost well. The wider device catches the top plate near vdd.
+xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * boost in track
 * The top device only follows the tone once the gate is up, so 1 um is enough. Its gate (pgate) is

@@ -18,6 +18,8 @@ TOP = 7300
 LIP = 1340          # bottom-plate via2 row under the boot cap
 IN = 900            # input bar on met2
 PLATE_PADS = (2000, 3070, 4130, 5200)   # contact rows on the switch's plate strips
+CHARGE_VDD = 8300   # recharge device's vdd strips
+RING_STRAP = 9565   # top side of the boost well's guard ring
 
 
 def centre(box):
@@ -73,6 +75,37 @@ def stub(canvas, pad, x):
     return y
 
 
+def guard_ring(canvas, x1, y1, x2, y2):
+    """A p+ tap ring on vss around a well, 290 nm wide, outer edges given.
+
+    The gate and pgate tracks cross its lower left on met1, so the ring is continuous in tap and
+    li, and strapped on met1 along its top, its right side and the left side above the gate track.
+    """
+    width = 290
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
+    for left, bottom, right, top in sides:
+        canvas.box("tap", left, bottom, right, top)
+        canvas.box("psdm", left - 125, bottom - 125, right + 125, top + 125)
+    inner = 60
+    canvas.box("li", x1 + inner, y1 + inner, x2 - inner, y1 + width - inner)
+    canvas.box("li", x1 + inner, y2 - width + inner, x2 - inner, y2 - inner)
+    canvas.box("li", x1 + inner, y1 + inner, x1 + width - inner, y2 - inner)
+    canvas.box("li", x2 - width + inner, y1 + inner, x2 - inner, y2 - inner)
+    for left, bottom, right, top in sides[:2]:
+        canvas.cuts("licon", left + 120, bottom + inner, right - 120, top - inner)
+    for left, bottom, right, top in sides[2:]:
+        canvas.cuts("licon", left + inner, bottom + 180, right - inner, top - 180)
+
+    strap_low = GATE + 150 + 140
+    canvas.box("met1", x1, y2 - width, x2, y2)
+    canvas.box("met1", x2 - width, y1, x2, y2)
+    canvas.box("met1", x1, strap_low, x1 + width, y2)
+    canvas.cuts("mcon", x1 + width + 200, y2 - width + inner, x2 - width - 200, y2 - inner)
+    canvas.cuts("mcon", x2 - width + inner, y1 + inner, x2 - inner, y2 - inner)
+    canvas.cuts("mcon", x1 + inner, strap_low + 60, x1 + width - inner, y2 - inner)
+
+
 def draw(layout, labels=False):
     c = Canvas(layout, "bootswitch")
 
@@ -99,8 +132,9 @@ def draw(layout, labels=False):
     # boost well on the top plate
     top_tap = tap(c, 18700, 7400, 1.6, "n", vertical=True)
     boost = Mos(c, 19500, 7600, "p", 1, 0.15)                  # xtop
-    charge = Mos(c, 20900, 7600, "p", 0.42, 1)
+    charge = Mos(c, 20900, 7600, "p", 1, 0.15, fingers=2)      # vdd on the outer strips
     c.box("nwell", 18520, 7150, 22660, 9200)
+    guard_ring(c, 17930, 6560, 23140, 9710)
 
     # caps
     boot = Mim(c, 3920, 1600, 14, 14)
@@ -246,17 +280,17 @@ def draw(layout, labels=False):
 
     # gate node
     horizontal(c, GATE, 16215, 22470)
-    for x in (16215, 18240, 19645, 20085, 21690):
+    for x in (16215, 18240, 19645, 20085, centre(charge.gate_pads[0])):
         c.via(x, GATE, "met1", "met2")
     c.box("met2", 19645, GATE - 130, 20085, GATE + 130)
 
     # boost well: top plate, xtop and xcharge
-    for strip in (boost.sources[0], charge.sources[0]):
+    for strip in (boost.sources[0], charge.drains[0]):
         c.box("li", strip.left, TOP - 165, strip.right, strip.bottom)
         c.via(centre(strip), TOP, "li", "met1")
     c.box("li", top_tap.left, TOP - 165, top_tap.right, top_tap.bottom)
     c.via(centre(top_tap), TOP, "li", "met1")
-    horizontal(c, TOP, 18700, 21200, width=300)
+    horizontal(c, TOP, 18700, centre(charge.drains[0]), width=300)
 
     # top plate out to the well, 1.2 um clear of the bottom plate
     c.box("met4", 17700, TOP - 365, 19615, TOP + 365)
@@ -267,12 +301,17 @@ def draw(layout, labels=False):
     c.via(19865, y, "li", "met2")
     vertical(c, 19865, y, PGATE)
     y = middle(charge.gate_pads[0])
-    c.via(21690, y, "li", "met2")
-    vertical(c, 21690, GATE, y)
-    drain = centre(charge.drains[0])
-    c.via(drain, 7810, "li", "met2")
-    vertical(c, drain, 7810, HEIGHT - 300)
-    c.via(drain, HEIGHT - 300, "met1", "met2")
+    x = centre(charge.gate_pads[0])
+    c.via(x, y, "li", "met2")
+    vertical(c, x, GATE, y)
+
+    # recharge device's vdd strips, joined on met1 below its gate strap
+    left, right = (centre(strip) for strip in charge.sources)
+    c.via(left, CHARGE_VDD, "li", "met1")
+    c.via(right, CHARGE_VDD, "li", "met2")
+    horizontal(c, CHARGE_VDD, left, right, width=290)
+    vertical(c, right, CHARGE_VDD, HEIGHT - 300)
+    c.via(right, HEIGHT - 300, "met1", "met2")
 
     # pgate track and the soften cap
     horizontal(c, PGATE, centre(start.drains[0]), 20900)
@@ -280,6 +319,9 @@ def draw(layout, labels=False):
         c.via(x, PGATE, "met1", "met2")
     c.box("met4", 20700, PGATE, 21100, soften.top.bottom + 100)
     c.via(20900, PGATE, "met1", "met4")
+
+    # guard ring onto the vss line of the soften cap
+    c.via(18950, RING_STRAP, "met1", "met2")
 
     # soften cap's bottom plate down to vss
     c.box("met3", 20400, 15140, 22680, 15500)
