@@ -280,7 +280,7 @@ def draw(layout, labels=False):
 
     # gate node
     horizontal(c, GATE, 16215, 22470)
-    for x in (16215, 18240, 19645, 20085, centre(charge.gate_pads[0])):
+    for x in (16215, 18240, 19645, 20085, centre(charge.gate_pads[-1])):
         c.via(x, GATE, "met1", "met2")
     c.box("met2", 19645, GATE - 130, 20085, GATE + 130)
 
@@ -300,18 +300,19 @@ def draw(layout, labels=False):
     y = middle(boost.gate_pads[0])
     c.via(19865, y, "li", "met2")
     vertical(c, 19865, y, PGATE)
-    y = middle(charge.gate_pads[0])
-    x = centre(charge.gate_pads[0])
+    # The gate drop sits over an input strip of the switch, not over a plate strip.
+    y = middle(charge.gate_pads[-1])
+    x = centre(charge.gate_pads[-1])
     c.via(x, y, "li", "met2")
     vertical(c, x, GATE, y)
 
-    # recharge device's vdd strips, joined on met1 below its gate strap
-    left, right = (centre(strip) for strip in charge.sources)
-    c.via(left, CHARGE_VDD, "li", "met1")
-    c.via(right, CHARGE_VDD, "li", "met2")
-    horizontal(c, CHARGE_VDD, left, right, width=290)
-    vertical(c, right, CHARGE_VDD, HEIGHT - 300)
-    c.via(right, HEIGHT - 300, "met1", "met2")
+    # recharge device's vdd strips, joined on met1 below its gate strap and taken up at 22335
+    for strip in charge.sources:
+        c.via(centre(strip), CHARGE_VDD, "li", "met1")
+    horizontal(c, CHARGE_VDD, centre(charge.sources[0]), 22335, width=290)
+    c.via(22335, CHARGE_VDD, "met1", "met2")
+    vertical(c, 22335, CHARGE_VDD, HEIGHT - 300)
+    c.via(22335, HEIGHT - 300, "met1", "met2")
 
     # pgate track and the soften cap
     horizontal(c, PGATE, centre(start.drains[0]), 20900)
