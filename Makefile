@@ -92,7 +92,7 @@ crossed-channel: cosim
 	signoff sim -j $(JOBS) bench/crossed_channel.toml mismatch
 
 # junction bias and rail excursions of the extracted core at the switch's stress corners, outside
-# CI: six runs of about 35 s of CPU each
+# CI: six runs of about 30 s of CPU each, 165 to 189 s in all
 STRESS_CORNERS = ss_cold,ff_hot,ss_cold_high_supply
 STRESS_OUT = build/run/stress
 

@@ -83,6 +83,194 @@ Delay stages outside the rails
 Load on the input node
    An extra 53 fF on the bottom plate loaded the input and raised the tracking time constant to 1.11 ns against 1.1 ns (bootswitch_ron at ss_hot), so it was taken out.
 
+Junctions and rails in the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch's own stress bench (bootswitch_track) compares terminal pairs on the schematic and leaves out bulks and rails. ``make stress`` looks at the rest on the extracted core. It runs bench/core/stress.sp through bench/core/stress.toml (not part of CI) at ss_cold, ff_hot and ss at 1.95 V, -40 C (the corner ss_cold_high_supply), each with both inputs held at 0.1 V and at 0.9 V through 500 ohm. One run is a whole sampling cycle: 8 periods of tracking, the sampling edge and the release, 12 periods of hold with ten comparator clocks while the top plate recharges, and the next tracking start. The plates carry cdac on vref and the cmgen switches as in the core's hold bench, with the DAC inputs held low. bench/core/junctions.py then reads the core's extracted subcircuit and the voltages of every core net, and reports the worst of each of these, with the device or node, the corner, the inputs and the time:
+
+- n+ source and drain against the p bulk of every NMOS,
+- p+ source and drain against the n-well of every PMOS,
+- every n-well (each PMOS bulk net) against the substrate at vss,
+- any diode of the extracted netlist (Magic extracts none here),
+- every core net above vdd and below vss.
+
+Bias is taken at the device terminals, so the kit's body resistors are not looked into. The target fails when a run is missing or unreadable, or when any junction passes 400 mV forward. The six runs took 165 s of CPU before the mend and 189 s after it (one ngspice run 27 s at ff_hot, the post-processor 1.4 s), and 89 and 101 s of wall time at the default ``JOBS=2``.
+
+The first run, on the design of commit 1243c6e (``make stress`` at commit 0afe93e), failed on one junction. All figures are worst forward bias or excursion in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, inputs
+     - NMOS junction
+     - PMOS junction
+     - n-well
+     - above vdd
+     - below vss
+   * - ss_cold, 0.1 V
+     - 144
+     - 259
+     - -1341
+     - 147
+     - 144
+   * - ss_cold, 0.9 V
+     - 141
+     - 194
+     - -1406
+     - 725
+     - 141
+   * - ff_hot, 0.1 V
+     - 151
+     - 428
+     - -1522
+     - 122
+     - 151
+   * - ff_hot, 0.9 V
+     - 76
+     - 309
+     - -1641
+     - 602
+     - 76
+   * - ss, 1.95 V, -40 C, 0.1 V
+     - 156
+     - 365
+     - -1585
+     - 189
+     - 156
+   * - ss, 1.95 V, -40 C, 0.9 V
+     - 130
+     - 235
+     - -1715
+     - 683
+     - 130
+
+Every PMOS figure over 300 mV is the recharge device xcharge, whose vdd source sits in the boost well on ``top``. At low inputs the top plate tracks at the input plus the boost, which is 0.86 vdd after charge sharing with the gate node, so at ff_hot it sits 0.17 V under vdd for the whole tracking window. The gate fall then drags it another 0.25 V down through xtop before pgate is released, and the weak recharge device (0.42/1 um) took 45 to 68 ns to bring it back within 10 mV of vdd. On the schematic block bench the same junction reached 563 mV at ff_hot with the bottom plate at -309 mV (a scratch copy of bootswitch_track that prints vdd less ``top`` for the pair held at 0.1 V, ``signoff sim`` at ff_hot). The n-wells stay at least 1.34 V reverse-biased. The highest node above vdd is the boosted top plate itself, which the terminal-pair rule covers, and the lowest below vss are the bottom plate (-156 mV) and the comparator's ``outp`` at a decision (-144 mV).
+
+Top plate recharge
+   xcharge is now two fingers of 1/0.15 um with ``top`` on the shared middle strip. As the gate falls, the wider device pulls the top plate back towards vdd against xtop, and it brings the plate within 10 mV of vdd 0.7 to 2.6 ns after the edge (45 to 68 ns before) at 0.1 V. The same ``make stress`` at commit 9f02125 gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, inputs
+        - NMOS junction
+        - PMOS junction
+        - n-well
+        - above vdd
+        - below vss
+      * - ss_cold, 0.1 V
+        - 143
+        - 211
+        - -1389
+        - 147
+        - 143
+      * - ss_cold, 0.9 V
+        - 140
+        - 159
+        - -1441
+        - 726
+        - 140
+      * - ff_hot, 0.1 V
+        - 65
+        - 267
+        - -1683
+        - 122
+        - 80
+      * - ff_hot, 0.9 V
+        - 85
+        - 210
+        - -1740
+        - 628
+        - 85
+      * - ss, 1.95 V, -40 C, 0.1 V
+        - 106
+        - 282
+        - -1668
+        - 189
+        - 106
+      * - ss, 1.95 V, -40 C, 0.9 V
+        - 132
+        - 183
+        - -1767
+        - 689
+        - 132
+
+   The worst junction is now xcharge's vdd source at 282 mV (ss, 1.95 V, -40 C, 0.1 V). What remains is the dip at the sampling edge, before the wider device catches the plate, since during tracking at 0.1 V the plate now sits only 0.06 to 0.11 V under vdd (0.06 to 0.17 V before). No core net goes more than 143 mV below vss (``outp`` at a decision), and the bottom plate is no longer the lowest net at any corner. The block benches on the schematic, before (commit 1243c6e) and after (commit 2a6dfdf), with ``signoff sim -j 2 bench/blocks/sampler.toml bootswitch_ron bootswitch_tau bootswitch_track bootswitch_hold bootswitch_sample --corner tt,ss_cold,ss_hot,ff_hot``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (limit)
+        - before
+        - after
+      * - Ron at 0.7 V, ss_cold / ss_hot (110 ohm)
+        - 66.4 / 96.1 ohm
+        - 66.0 / 95.0 ohm
+      * - Time constant with cdac, ss_cold / ss_hot (1.2 ns)
+        - 1.119 / 1.145 ns
+        - 1.119 / 1.143 ns
+      * - Boost droop, worst ff_hot (50 mV)
+        - 1.6 mV
+        - 6.6 mV
+      * - Stress margin, worst tt (0 mV)
+        - 17.6 mV
+        - 17.6 mV
+      * - Gate fall, worst ss_hot (100 ps)
+        - 59.7 ps
+        - 60.3 ps
+      * - Hold, ff_hot (400 uV)
+        - 28.2 uV
+        - 29.3 uV
+      * - Open switch on the plate, worst ss_hot (12 fF)
+        - 11.6 fF
+        - 11.6 fF
+      * - Held gain error, worst ff_hot (0.4 %)
+        - -0.22 %
+        - -0.16 %
+
+   The droop grows to 6.6 mV at ff_hot, far inside its limit, and the boost there rises from 1.687 to 1.716 V (vgs_start of bootswitch_track). We did not trace either change further.
+
+Guard ring around the boost well
+   Each boost well is ringed by a p+ tap on vss, 0.29 um wide and 0.19 to 0.30 um outside the well, so the substrate next to the held plate's n+ stays at vss. The ring is continuous in tap and li. The gate and pgate tracks cross its lower left in met1, so its met1 strap runs along the top, the right side and the left side above the gate track, and joins the vss line of the soften cap. The first ring failed DRC: mcon spacing at two corners (KLayout ct.2, Magic mcon.2), and met1 spacing where the core's comparator vdd rail reaches 100 nm into the switch cell (m1.2). The corner contacts are now left to the side columns and the ring's right side sits 110 nm further in. The wider recharge device's first layout put its gate drop over a plate strip of the switch, which added 3.1 aF to topp (Magic's extraction, ``signoff extract signoff/core.toml``). The drop now sits over an input strip, and topp has 0.3 aF less than before.
+
+   ``signoff run signoff/core.toml --out build/run/core -j 2`` at commit 9f02125 passes DRC (KLayout and Magic) and LVS (78 devices and 10 ports), and catches both planted faults (plate_beside_track -2.35 to -2.71 %, comparator_plain_pair 20.7 ns at ss_cold). The patch of plate_beside_track applies unchanged. The core stays 1915.7 um^2. The rows, against the same rows before (``signoff sim signoff/core.toml plate_load hold`` at the four corners on the layout of commit 1243c6e):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row (limit)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - Held amplitude before (2 %)
+        - -1.164 %
+        - -1.738 %
+        - -1.739 %
+        - -0.980 %
+      * - Held amplitude after
+        - -1.126 %
+        - -1.730 %
+        - -1.738 %
+        - -0.931 %
+      * - Top-plate parasitic before (25 fF, open)
+        - 28.136 fF
+        - 28.929 fF
+        - 29.057 fF
+        - 27.346 fF
+      * - Top-plate parasitic after
+        - 28.135 fF
+        - 28.929 fF
+        - 29.056 fF
+        - 27.345 fF
+      * - Decision time after (12 ns)
+        - 2.97 ns
+        - 6.81 ns
+        - 4.90 ns
+        - 1.91 ns
+
+   The top-plate parasitic stays open in signoff/pending as before, and the comparator did not change, so its decision times are those of the CI runs.
+
 Clock gate
 ----------
 
