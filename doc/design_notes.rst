@@ -234,7 +234,7 @@ Top plate recharge
    The stress margin at ss, 1.95 V, -40 C comes from bootswitch_track alone with ``--corner ss_cold --at vdd=1.95``. At the two closest crossings of ``make crossed`` (``signoff sim bench/blocks/crossed.toml bootswitch_ron bootswitch_tau --corner ss_hot_low,ff_hot_high``, commit 9f02125) Ron is 99.8 ohm at ss, 1.6 V, 105 C with low passives and the time constant with cdac 1.059 ns at ff, 1.95 V, 105 C with high passives, against 102.0 ohm and 1.060 ns in the table of crossed corners below. The droop grows to 6.6 mV at ff_hot, far inside its limit, and the boost there rises from 1.687 to 1.716 V (vgs_start of bootswitch_track). We did not trace either change further.
 
 Guard ring around the boost well
-   Each boost well is ringed by a p+ tap on vss, 0.29 um wide and 0.19 to 0.30 um outside the well, so the substrate next to the held plate's n+ stays at vss. The ring is continuous in tap and li. The gate and pgate tracks cross its lower left in met1, so its met1 strap runs along the top, the right side and the left side above the gate track, and joins the vss line of the soften cap. The first ring failed DRC: mcon spacing at two corners (KLayout ct.2, Magic mcon.2), and met1 spacing where the core's comparator vdd rail reaches 100 nm into the switch cell (m1.2). The corner contacts are now left to the side columns and the ring's right side sits 110 nm further in. The wider recharge device's first layout put its gate drop over a plate strip of the switch, which added 3.1 aF to topp (Magic's extraction, ``signoff extract signoff/core.toml``). The drop now sits over an input strip, and topp has 0.3 aF less than before.
+   Each boost well is ringed by a p+ tap on vss, 0.29 um wide and 0.19 to 0.30 um outside the well, so that current injected into the substrate by the well's junctions is collected at vss before it reaches the held plate's n+. The ring is continuous in tap and li. The gate and pgate tracks cross its lower left in met1, so its met1 strap runs along the top, the right side and the left side above the gate track, and joins the vss line of the soften cap. The first ring failed DRC: mcon spacing at two corners (KLayout ct.2, Magic mcon.2), and met1 spacing where the core's comparator vdd rail reaches 100 nm into the switch cell (m1.2). The corner contacts are now left to the side columns and the ring's right side sits 110 nm further in. The wider recharge device's first layout put its gate drop over a plate strip of the switch, which added 3.1 aF to topp (Magic's extraction, ``signoff extract signoff/core.toml``). The drop now sits over an input strip, and topp has 0.3 aF less than before.
 
    ``signoff run signoff/core.toml --out build/run/core -j 2`` at commit 9f02125 passes DRC (KLayout and Magic) and LVS (78 devices and 10 ports), and catches both planted faults (plate_beside_track -2.35 to -2.71 %, comparator_plain_pair 20.7 ns at ss_cold). The patch of plate_beside_track applies unchanged. The core stays 1915.7 um^2. The rows, against the same rows before (``signoff sim signoff/core.toml plate_load hold`` at the four corners on the layout of commit 1243c6e):
 
