@@ -4,8 +4,8 @@
 .param tclk = {1/24e6}
 .param tfirst = 2n
 .param trelease = {tfirst + 0.3*tclk}
-.param tstart = {tfirst + 23*tclk}
-.param tburst = {tfirst + 43*tclk}
+.param tstart = {tfirst + 10*tclk}
+.param tburst = {tfirst + 23*tclk}
 .param tsample = {tburst + 8*tclk}
 
 * largest step of every deck's .tran, not only its 0.5 ns print step, so the quiet stretches
@@ -22,15 +22,20 @@ Rref refsource vref 50
 Vrefcm cmsource 0 {vref}
 Rrefcm cmsource vrefcm 50
 
-* clk0 and clk90 with the 100 ps edges of a clock tree, straight from the sources
-* Kit buffers here cost about a sixth of the Newton iterations and give the channel nothing
-* that its own clock buffers (clkgate) do not.
-Vclk0 clk0 0 pulse(0 {vdd} {tfirst} 100p 100p {tclk/2 - 100p} {tclk})
-Vclk90 clk90 0 pulse(0 {vdd} {tfirst + tclk/4} 100p 100p {tclk/2 - 100p} {tclk})
+* clk0, clk90, rst_n and start from sources with the 100 ps edges of a clock tree, each
+* through the output resistance of its driver. Kit buffers here cost about a sixth of the
+* Newton iterations and give the channel nothing that its own clock buffers (clkgate) do not.
+.param rdrive = 75
+Vclk0 clk0source 0 pulse(0 {vdd} {tfirst} 100p 100p {tclk/2 - 100p} {tclk})
+Vclk90 clk90source 0 pulse(0 {vdd} {tfirst + tclk/4} 100p 100p {tclk/2 - 100p} {tclk})
+Rclk0 clk0source clk0 {rdrive}
+Rclk90 clk90source clk90 {rdrive}
 
-* reset, and start two periods long after calibration
-Vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
-Vstart start 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 2*tclk} {vdd} {tstart + 2*tclk + 100p} 0)
+* reset, and start two periods long during calibration, so that the burst follows it
+Vreset resetsource 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
+Vstart startsource 0 pwl(0 0 {tstart} 0 {tstart + 100p} {vdd} {tstart + 2*tclk} {vdd} {tstart + 2*tclk + 100p} 0)
+Rreset resetsource rst_n {rdrive}
+Rstart startsource start {rdrive}
 
 Xchannel inp inn vrefcm vref clk0 clk90 start rst_n
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

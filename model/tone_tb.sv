@@ -11,8 +11,8 @@ module tone_tb;
     localparam real PERIOD = 1.0e12 / 24.0e6;
     localparam real FIRST = 2000.0;
     localparam real RELEASE = FIRST + 0.3 * PERIOD;
-    localparam real START = FIRST + 23.0 * PERIOD;
-    localparam real BURST = FIRST + 43.0 * PERIOD;
+    localparam real START = FIRST + 10.0 * PERIOD;
+    localparam real BURST = FIRST + 23.0 * PERIOD;
     localparam real SAMPLE = BURST + 8.0 * PERIOD;
     localparam real PI = 3.14159265358979;
 
@@ -56,7 +56,7 @@ module tone_tb;
         #(update);
     end
 
-    // reset from time zero, with an edge so that the asynchronous clears act, then a start two periods long after calibration
+    // reset from time zero, then a start two periods long during calibration
     initial begin
         rst_n = 1'b0;
         #(RELEASE) rst_n = 1'b1;

@@ -1,10 +1,10 @@
-// Sequencer of the synchronous sampler. A free-running frame of 20 periods of
-// clk0 holds one sample: tracking until the sampling edge at 8 T, ten SAR
-// decisions read on the falling edges from 9.5 T to 18.5 T with monotonic
-// switching, and the corrected code with valid at 18.5 T. After reset one
-// calibration frame converts the common mode and keeps its code as the offset,
-// and a start pulse runs a burst of four I/Q pairs whose codes are compared
-// pair to pair for the instability flag.
+// Sequencer of the synchronous sampler. A frame of 20 periods of clk0 holds one
+// sample: tracking until the sampling edge at 8 T, ten SAR decisions read on the
+// falling edges from 9.5 T to 18.5 T with monotonic switching, and the corrected
+// code with valid at 18.5 T. After reset one calibration frame converts the common
+// mode and keeps its code as the offset. Frames then run only on demand: a start
+// edge, synchronised on two falling edges, begins a burst of four I/Q pairs on the
+// next rising edge, and the burst's codes are compared pair to pair for the flag.
 
 module sequencer #(
     parameter int FRAME = 20,
@@ -31,99 +31,127 @@ module sequencer #(
     localparam int FIRST_DECISION = 9;
     localparam int LAST_DECISION = FIRST_DECISION + 9;
 
+    // A reset declared low from time zero makes no falling edge, and the clears below act
+    // on edges, so event simulators would leave every register unknown. There we hold the
+    // internal reset high until every process waits, then hand it rst_n's level. Synthesis
+    // and Verilator (which starts from zeros) take rst_n as it is.
+`ifdef SYNTHESIS
+    wire reset_n = rst_n;
+`elsif VERILATOR
+    wire reset_n = rst_n;
+`else
+    logic powered = 1'b0;
+    initial #0 powered = 1'b1;
+    wire reset_n = powered ? rst_n : 1'b1;
+`endif
+
     // reset release, synchronised to the falling edge
     logic [1:0] reset_sync;
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) reset_sync <= '0;
-        else        reset_sync <= {reset_sync[0], 1'b1};
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) reset_sync <= '0;
+        else          reset_sync <= {reset_sync[0], 1'b1};
     wire run_n = reset_sync[1];
 
-    // A start pulse may be shorter than a period, so its rising edge sets start_seen
-    // (a flop clocked by start) and the second synchroniser stage clears it. A second
-    // start edge less than four periods after the first can therefore merge with it.
-    // The clear is released on a falling edge of clk, so a start edge that meets the
-    // release can leave start_seen metastable, which the synchroniser absorbs.
-    logic       start_seen;
+    // Start capture. A pulse may be shorter than a period, so its rising edge sets a flop
+    // clocked by start itself, and two falling edges synchronise it. The request lasts one
+    // period, during which the start is taken, held or refused and the capture is held
+    // clear. A later edge is captured afresh, and an earlier one merges with the first.
+    // The clear ends on a falling edge, so an edge that meets it can leave captured
+    // metastable for a whole period before start_sync samples it.
+    logic       captured;
     logic [2:0] start_sync;
-    wire        start_clear_n = rst_n & ~start_sync[1];
+    wire        request = start_sync[1] & ~start_sync[2];
+    wire        capture_clear_n = reset_n & ~request;
 
-    always_ff @(posedge start or negedge start_clear_n)
-        if (!start_clear_n) start_seen <= 1'b0;
-        else                start_seen <= 1'b1;
+    always_ff @(posedge start or negedge capture_clear_n)
+        if (!capture_clear_n) captured <= 1'b0;
+        else                  captured <= 1'b1;
 
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) start_sync <= '0;
-        else        start_sync <= {start_sync[1:0], start_seen};
-    wire start_edge = start_sync[1] & ~start_sync[2];
+        else        start_sync <= {start_sync[1:0], captured};
 
-    // period within the frame; each falling edge moves it to the period it falls in
-    logic [4:0] tick;
-    wire  [4:0] period = (tick == 5'(FRAME - 1)) ? '0 : tick + 5'd1;
-
-    always_ff @(negedge clk or negedge run_n)
-        if (!run_n) tick <= 5'(FRAME - 2);
-        else        tick <= period;
-
-    // frame kind
+    // frame kind and period within the frame
     typedef enum logic [1:0] {IDLE, CALIBRATE, SAMPLE} kind_t;
     kind_t      kind;
+    logic [4:0] tick;
     logic       calibrated;
     logic       pending;
     logic [2:0] frame_index;
+    logic       follow;
+    logic       open;
     logic [9:0] offset;
 
-    wire frame_end = period == 5'(FRAME - 1);
+    wire [4:0] period = (tick == 5'(FRAME - 1)) ? '0 : tick + 5'd1;
+    wire running = kind != IDLE;
+    wire frame_end = running && period == 5'(FRAME - 1);
     wire burst_on = kind == SAMPLE;
     wire last_frame = frame_index == 3'(2 * PAIRS - 1);
-    wire next_sample = calibrated && (burst_on ? !last_frame : pending);
+    wire launched = !running && open;
+    wire follows = (kind == CALIBRATE) ? pending || request : burst_on && !last_frame;
+    wire burst_begins = launched || (frame_end && kind == CALIBRATE && follows);
 
+    // A frame that follows another is decided on the falling edge before it (follow). A
+    // start taken while idle begins its frame from the rising edge (open), and the falling
+    // edge after it makes the frame a burst's first.
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) begin
             kind <= IDLE;
+            tick <= 5'(FRAME - 1);
             calibrated <= 1'b0;
             pending <= 1'b0;
             frame_index <= '0;
+            follow <= 1'b0;
         end else begin
-            if (start_edge && calibrated && !burst_on) pending <= 1'b1;
+            follow <= 1'b0;
+            if (running)       tick <= period;
+            else if (launched) tick <= '0;
 
-            if (frame_end) begin
-                if (!calibrated && kind == IDLE) begin
-                    kind <= CALIBRATE;
-                end else if (next_sample) begin
+            if (!running && !calibrated) begin
+                kind <= CALIBRATE;
+                follow <= 1'b1;
+            end else if (launched) begin
+                kind <= SAMPLE;
+                frame_index <= '0;
+            end else if (frame_end) begin
+                if (follows) begin
                     kind <= SAMPLE;
                     frame_index <= burst_on ? frame_index + 3'd1 : '0;
-                    pending <= 1'b0;
+                    follow <= 1'b1;
                 end else begin
                     kind <= IDLE;
                     frame_index <= '0;
                 end
                 if (kind == CALIBRATE) calibrated <= 1'b1;
             end
+
+            // a start during calibration is held for the frame after it
+            if (kind == CALIBRATE) pending <= !frame_end && (pending || request);
         end
 
     assign cal = kind == CALIBRATE;
-    assign phase = kind == SAMPLE && frame_index[0];
-    assign busy = kind != IDLE || pending;
+    assign phase = burst_on && frame_index[0];
+    assign busy = rst_n && (!calibrated || running || start_sync[1]);
 
-    // arm is low from the frame's first rising edge to 7.5 T. The falling-edge
-    // register opens the window half a period early and the rising-edge copy
-    // starts it, so each edge of arm comes from one register alone.
-    logic window, window_late;
+    // arm is low from the frame's first rising edge to 7.5 T. open starts the window on a
+    // rising edge and window ends it on a falling one, so each edge of arm comes from one
+    // register alone. window is high while idle and clears to low, so that a reset in any
+    // part of the frame can only raise arm.
+    logic window;
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) open <= 1'b0;
+        else        open <= follow || (!running && calibrated && request) || (open && tick != 5'(LAST_TRACK));
+
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) window <= 1'b0;
-        else if (frame_end) window <= (!calibrated && kind == IDLE) || next_sample;
-        else if (period == 5'(LAST_TRACK)) window <= 1'b0;
+        else        window <= !running || period < 5'(LAST_TRACK) || period == 5'(FRAME - 1);
 
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) window_late <= 1'b0;
-        else        window_late <= window;
-
-    assign arm = !(window && window_late);
+    assign arm = !(open && window);
 
     // successive approximation, one decision a falling edge
     logic [9:1] bits;
     wire  [4:0] step = period - 5'(FIRST_DECISION);
-    wire        deciding = kind != IDLE && period >= 5'(FIRST_DECISION) && period <= 5'(LAST_DECISION);
+    wire        deciding = running && period >= 5'(FIRST_DECISION) && period <= 5'(LAST_DECISION);
     wire  [9:0] raw = {bits[9:1], decision};
 
     always_ff @(negedge clk or negedge run_n)
@@ -133,7 +161,7 @@ module sequencer #(
             dacn <= '0;
             compen <= 1'b0;
         end else begin
-            compen <= kind != IDLE && period >= 5'(FIRST_DECISION - 1) && period < 5'(LAST_DECISION);
+            compen <= running && period >= 5'(FIRST_DECISION - 1) && period < 5'(LAST_DECISION);
             if (deciding) begin
                 if (period != 5'(LAST_DECISION)) begin
                     bits[9 - step] <= decision;
@@ -155,7 +183,7 @@ module sequencer #(
 
     assign corrected = $signed({1'b0, raw}) - $signed({1'b0, offset});
     assign change = 12'(corrected) - 12'(previous[phase]);
-    assign compare = kind == SAMPLE && frame_index[2:1] != 2'd0;
+    assign compare = burst_on && frame_index[2:1] != 2'd0;
 
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) begin
@@ -168,8 +196,8 @@ module sequencer #(
             previous[1] <= '0;
         end else begin
             valid <= 1'b0;
-            if (frame_end && next_sample && !burst_on) flag <= 1'b0;
-            if (kind != IDLE && period == 5'(LAST_DECISION)) begin
+            if (burst_begins) flag <= 1'b0;
+            if (running && period == 5'(LAST_DECISION)) begin
                 valid <= 1'b1;
                 q <= phase;
                 if (kind == CALIBRATE) begin

@@ -6,6 +6,7 @@
 
 module channel_harness #(
     parameter bit QUIET = 1'b0,
+    parameter PROGRAM = "main",
     parameter LABEL = "noisy"
 ) (
     input logic clk0,
@@ -17,6 +18,9 @@ module channel_harness #(
     localparam real VREF = 0.8;
     localparam int  SAMPLES = 8;
     localparam int  FLAG_LIMIT = 22;
+
+    // least spacing of two start edges that both count, as the datasheet states it
+    localparam real SPACING = 3.0 * PERIOD + 2000.0;
 
     // Noise of 0.34 mV rms moves the calibration and each conversion by up to one code,
     // on top of a code of quantisation in each, hence two codes either way.
@@ -90,10 +94,24 @@ module channel_harness #(
         for (int k = 0; k < SAMPLES; k++) plan[k] = volts;
     endtask
 
+    // counts of the present busy window and burst
+    int  calibrations = 0;
+    int  samples = 0;
+    bit  expected_flag = 1'b0;
+    real busy_rise_time = -1.0;
+    int  calibrations_at_rise = 0;
+    int  bursts_at_rise = 0;
+
     // frames
     int  arm_falls = 0;
     real arm_fall_time = -1.0;
     bit  arm_cut = 1'b0;
+
+    // latest frame, calibration frame and first frame of a burst
+    real frame_time = -1.0;
+    real calibration_time = -1.0;
+    real burst_time = -1.0;
+    int  bursts = 0;
 
     always @(negedge model.dut.arm) begin
         arm_falls++;
@@ -102,6 +120,26 @@ module channel_harness #(
         if (busy !== 1'b1) fail("arm fell outside an active frame, expected a frame of calibration or of a burst");
         if (magnitude(periods($realtime - FIRST) - $rtoi(periods($realtime - FIRST) + 0.5)) > 1.0e-6)
             fail($sformatf("arm fell at %.4f T, expected it on a rising edge of clk0", periods($realtime - FIRST)));
+
+        if (rst_n === 1'b1) begin
+            if (cal === 1'b1) begin
+                calibration_time = $realtime;
+            end else if (model.dut.control.frame_index == 3'd0) begin
+                if (bursts > bursts_at_rise && samples != SAMPLES)
+                    fail($sformatf("%0d samples in the burst before this one, expected %0d", samples, SAMPLES));
+                if (bursts == bursts_at_rise && calibrations == calibrations_at_rise
+                        && magnitude(periods($realtime - busy_rise_time) - 0.5) > 1.0e-6)
+                    fail($sformatf("first frame %.4f T after busy rose, expected 0.5 T", periods($realtime - busy_rise_time)));
+                bursts++;
+                burst_time = $realtime;
+                samples = 0;
+                expected_flag = 1'b0;
+            end else if (magnitude(periods($realtime - frame_time) - 20.0) > 1.0e-6) begin
+                fail($sformatf("frame %0d of a burst %.4f T after the frame before, expected 20 T",
+                               model.dut.control.frame_index, periods($realtime - frame_time)));
+            end
+            frame_time = $realtime;
+        end
     end
 
     always @(negedge rst_n) arm_cut = 1'b1;
@@ -139,7 +177,6 @@ module channel_harness #(
 
     // calibration frame, from cal's rise half a period before it
     real cal_rise_time = -1.0;
-    int  calibrations = 0;
 
     always @(posedge cal) if (rst_n === 1'b1) begin
         real frame_start, offset_time;
@@ -180,13 +217,29 @@ module channel_harness #(
         end
     end
 
+    // start edges, and busy from the release of rst_n
+    real start_edges [$];
+    real release_time = -1.0;
+
+    always @(posedge start) start_edges.push_back($realtime);
+
+    always @(posedge rst_n) begin
+        release_time = $realtime;
+        #1.0;
+        if (busy !== 1'b1 && rst_n === 1'b1) fail($sformatf("busy %b 1 ps after rst_n rose, expected high", busy));
+    end
+
+    function automatic bit start_between(input real from, input real to);
+        foreach (start_edges[k])
+            if (start_edges[k] > from && start_edges[k] <= to) return 1'b1;
+        return 1'b0;
+    endfunction
+
     // conversions
     int  conversions = 0;
-    int  samples = 0;
     real held [SAMPLES];
     int  codes [SAMPLES];
     bit  flags [SAMPLES];
-    bit  expected_flag = 1'b0;
 
     always @(negedge model.dut.track)
         if (samples < SAMPLES) held[samples] = inp - inn;
@@ -242,11 +295,6 @@ module channel_harness #(
     int  windows = 0;
     bit  window_open = 1'b0;
     bit  window_reset = 1'b0;
-    real busy_rise_time;
-    real window_length;
-    int  window_samples;
-    int  window_calibrations;
-    int  calibrations_at_rise;
 
     always @(posedge busy) begin
         busy_rise_time = $realtime;
@@ -255,6 +303,7 @@ module channel_harness #(
         samples = 0;
         expected_flag = 1'b0;
         calibrations_at_rise = calibrations;
+        bursts_at_rise = bursts;
     end
 
     always @(negedge rst_n) begin
@@ -263,27 +312,30 @@ module channel_harness #(
         expected_flag = 1'b0;
     end
 
+    // A window that opens at the release of rst_n holds the calibration, and any other one at
+    // least one burst. busy falls at 19.5 T of the last frame, or at 20.5 T when a start
+    // edge between 16.5 T and 17.5 T of that frame was refused and is still being cleared.
     always @(negedge busy) if (window_open) begin
+        bit  at_release;
+        int  window_calibrations, window_bursts;
+        real expected_end;
         window_open = 1'b0;
-        window_length = $realtime - busy_rise_time;
-        window_samples = samples;
-        window_calibrations = calibrations - calibrations_at_rise;
         windows++;
 
         if (rst_n === 1'b1 && !window_reset) begin
-            if (window_calibrations == 1) begin
-                if (window_samples != 0 || magnitude(periods(window_length) - 20.0) > 1.0e-6)
-                    fail($sformatf("calibration window of %.3f T with %0d samples, expected 20 T and none",
-                                   periods(window_length), window_samples));
-            end else begin
-                if (window_calibrations != 0 || window_samples != SAMPLES)
-                    fail($sformatf("busy window with %0d samples and %0d calibrations, expected %0d samples",
-                                   window_samples, window_calibrations, SAMPLES));
+            at_release = magnitude(periods(busy_rise_time - release_time)) < 1.0e-6;
+            window_calibrations = calibrations - calibrations_at_rise;
+            window_bursts = bursts - bursts_at_rise;
+            if (at_release ? window_calibrations != 1 : window_calibrations != 0 || window_bursts == 0)
+                fail($sformatf("busy window with %0d calibrations and %0d bursts, rising %s the release of rst_n",
+                               window_calibrations, window_bursts, at_release ? "at" : "after"));
+            if (window_bursts > 0 && samples != SAMPLES)
+                fail($sformatf("%0d samples in the last burst of a busy window, expected %0d", samples, SAMPLES));
 
-                // pending for 1 T to 20 T, then eight frames
-                if (periods(window_length) < 161.0 - 1.0e-6 || periods(window_length) > 180.0 + 1.0e-6)
-                    fail($sformatf("busy for %.3f T, expected 161 T to 180 T", periods(window_length)));
-            end
+            expected_end = frame_time + (start_between(frame_time + 16.5 * PERIOD, frame_time + 17.5 * PERIOD) ? 20.5 : 19.5) * PERIOD;
+            if (magnitude(periods($realtime - expected_end)) > 1.0e-6)
+                fail($sformatf("busy fell at %.4f T of the last frame, expected %.1f T",
+                               periods($realtime - frame_time), periods(expected_end - frame_time)));
         end
     end
 
@@ -316,11 +368,11 @@ module channel_harness #(
     endtask
 
     // One burst from a start pulse of the given width, placed at an offset from clk0's falling
-    // edge (negative offsets count back from it, within the period). The start must be taken two
-    // to three periods after its rising edge.
+    // edge (negative offsets count back from it, within the period). busy must rise 1 T to 2 T
+    // after the pulse's rising edge, and the burst's first frame begin 1.5 T to 2.5 T after it.
     task automatic burst(input real offset, input real width, input string what);
         real pulse_time;
-        int  windows_then;
+        int  bursts_then;
         apply(plan[0]);
         if (offset < 0.0) begin
             @(posedge clk0);
@@ -329,17 +381,28 @@ module channel_harness #(
             @(negedge clk0);
             #(offset);
         end
-        windows_then = windows;
+        bursts_then = bursts;
         pulse_time = $realtime;
+        pulse(width);
+
+        wait_window(200, what);
+        if (bursts != bursts_then + 1)
+            fail($sformatf("%0d bursts after %s, expected 1", bursts - bursts_then, what));
+        else if (burst_time - pulse_time < 1.5 * PERIOD - 1.0 || burst_time - pulse_time > 2.5 * PERIOD + 1.0)
+            fail($sformatf("first frame %.3f T after %s, expected 1.5 T to 2.5 T", periods(burst_time - pulse_time), what));
+        if (busy_rise_time - pulse_time < PERIOD - 1.0 || busy_rise_time - pulse_time > 2.0 * PERIOD + 1.0)
+            fail($sformatf("busy rose %.3f T after %s, expected 1 T to 2 T", periods(busy_rise_time - pulse_time), what));
+        expect_quiet(40.0, what);
+    endtask
+
+    task automatic pulse(input real width);
         start = 1'b1;
         #(width);
         start = 1'b0;
+    endtask
 
-        wait_window(200, what);
-        if (windows == windows_then + 1
-                && (busy_rise_time - pulse_time < 2.0 * PERIOD - 1.0 || busy_rise_time - pulse_time > 3.0 * PERIOD + 1.0))
-            fail($sformatf("busy rose %.3f T after %s, expected 2 T to 3 T", periods(busy_rise_time - pulse_time), what));
-        expect_quiet(40.0, what);
+    task automatic at_time(input real target);
+        if (target > $realtime) #(target - $realtime);
     endtask
 
     // reset from time zero with an edge, released at 0.3 T as in the channel benches
@@ -354,37 +417,26 @@ module channel_harness #(
     // short starts over the period, and a late burst
     task automatic main_program();
         real offsets [12];
-        int  falls, windows_then;
+        int  windows_then;
 
         power_up();
 
-        // calibration from 3 T to 23 T; these starts must be ignored
-        at_period(5.3);
-        start = 1'b1;
-        #5000.0;
-        start = 1'b0;
-        at_period(15.6);
-        start = 1'b1;
-        #5000.0;
-        start = 1'b0;
-        wait_window(40, "reset release");
-        if (calibrations != 1) fail($sformatf("%0d calibrations after reset, expected 1", calibrations));
-
-        // The channel benches start with 2 T of start at 23 T and expect the first frame at 43 T.
+        // Starts during calibration (3 T to 23 T) are held, and one burst follows it. The channel
+        // benches pulse start for 2 T at 10 T and expect that burst's first frame at 23 T.
         plan = '{0.0, 0.3, -0.3, 0.6, -0.6, 0.0, 0.3, -0.6};
         apply(plan[0]);
-        falls = arm_falls;
-        at_period(23.0);
-        start = 1'b1;
-        at_period(25.0);
-        start = 1'b0;
-        at_period(42.9);
-        if (arm_falls != falls)
-            fail("a frame started before 43 T, expected the starts during calibration to be ignored");
-        @(negedge model.dut.arm);
-        if (magnitude(periods($realtime - FIRST) - 43.0) > 1.0e-6)
-            fail($sformatf("first frame of the burst at %.4f T, expected 43 T", periods($realtime - FIRST)));
-        wait_window(200, "the start at 23 T");
+        at_period(5.3);
+        pulse(5000.0);
+        at_period(10.0);
+        pulse(2.0 * PERIOD);
+        at_period(15.6);
+        pulse(5000.0);
+        wait_window(240, "reset release");
+        if (calibrations != 1) fail($sformatf("%0d calibrations after reset, expected 1", calibrations));
+        if (magnitude(periods(calibration_time - FIRST) - 3.0) > 1.0e-6)
+            fail($sformatf("calibration frame at %.4f T, expected 3 T", periods(calibration_time - FIRST)));
+        if (bursts != 1 || magnitude(periods(burst_time - FIRST) - 23.0) > 1.0e-6)
+            fail($sformatf("%0d bursts, the last at %.4f T, expected one at 23 T", bursts, periods(burst_time - FIRST)));
         expect_quiet(40.0, "the burst of DC levels");
         if (flag !== 1'b1) fail("flag low after the burst of DC levels, expected it held high");
 
@@ -518,9 +570,133 @@ module channel_harness #(
                            flags[6], flags[7]));
     endtask
 
+    // Reset for two periods, released 0.3 T after a rising edge of clk0
+    task automatic reset_again();
+        @(posedge clk0);
+        rst_n = 1'b0;
+        #(2.3 * PERIOD);
+        rst_n = 1'b1;
+    endtask
+
+    // after a reset, the calibration frame's start
+    task automatic wait_calibration(output real frame);
+        @(negedge model.dut.arm);
+        frame = $realtime;
+        if (cal !== 1'b1) fail("a frame began after the release of rst_n, expected calibration first");
+    endtask
+
+    // Starts at two times of the calibration frame (the second left out when negative), then one
+    // burst that begins at the given time of that frame
+    task automatic calibration_starts(input real first, input real second, input real expected, input string what);
+        real frame;
+        int  bursts_then;
+        reset_again();
+        bursts_then = bursts;
+        wait_calibration(frame);
+        at_time(frame + first);
+        pulse(5000.0);
+        if (second >= 0.0) begin
+            at_time(frame + second);
+            pulse(5000.0);
+        end
+        at_time(frame + 200.0 * PERIOD);
+        if (bursts != bursts_then + 1)
+            fail($sformatf("%0d bursts after %s, expected 1", bursts - bursts_then, what));
+        else if (magnitude(periods(burst_time - frame) - expected) > 1.0e-6)
+            fail($sformatf("burst at %.4f T of the calibration frame after %s, expected %.1f T",
+                           periods(burst_time - frame), what, expected));
+        expect_quiet(40.0, what);
+    endtask
+
+    // A burst from idle, a start at the given time of its last frame and a second one after that
+    // first edge (left out when negative), then the number of bursts after the first
+    task automatic last_frame_starts(input real first, input real second, input int expected, input string what);
+        real last, second_time;
+        int  bursts_then;
+        @(negedge clk0);
+        #3000.0;
+        bursts_then = bursts;
+        pulse(5000.0);
+        wait (bursts == bursts_then + 1);
+        last = burst_time + 140.0 * PERIOD;
+        at_time(last + first);
+        pulse(5000.0);
+        if (second >= 0.0) begin
+            second_time = last + first + second;
+            at_time(second_time);
+            pulse(5000.0);
+        end
+        at_time(last + 200.0 * PERIOD);
+        if (bursts != bursts_then + 1 + expected)
+            fail($sformatf("%0d bursts after %s, expected %0d", bursts - bursts_then - 1, what, expected));
+        else if (expected > 0 && second >= 0.0 && (burst_time - second_time < 1.5 * PERIOD - 1.0
+                                                    || burst_time - second_time > 2.5 * PERIOD + 1.0))
+            fail($sformatf("burst %.3f T after the second start of %s, expected 1.5 T to 2.5 T",
+                           periods(burst_time - second_time), what));
+        else if (expected > 0 && second < 0.0 && magnitude(periods(burst_time - last) - 20.0) > 1.0e-6)
+            fail($sformatf("next burst at %.4f T of the last frame after %s, expected 20 T",
+                           periods(burst_time - last), what));
+        expect_quiet(40.0, what);
+    endtask
+
+    // starts around the release of rst_n, in calibration and at the end of a burst
+    task automatic starts_program();
+        real frame;
+        int  bursts_then;
+
+        // a start 1 ns before the release is lost in reset, and calibration runs alone
+        apply(0.0);
+        rst_n = 1'b0;
+        at_time(FIRST + 0.3 * PERIOD - 1000.0);
+        fork
+            pulse(5000.0);
+            begin
+                #1000.0;
+                rst_n = 1'b1;
+            end
+        join
+        wait_window(40, "a start 1 ns before the release of rst_n");
+        if (calibrations != 1 || bursts != 0)
+            fail($sformatf("%0d calibrations and %0d bursts after a start in reset, expected 1 and none",
+                           calibrations, bursts));
+        expect_quiet(40.0, "a start 1 ns before the release of rst_n");
+
+        // a start 1 ns after the release is held, and its burst follows calibration
+        reset_again();
+        #1000.0;
+        bursts_then = bursts;
+        pulse(5000.0);
+        wait_calibration(frame);
+        wait_window(240, "a start 1 ns after the release of rst_n");
+        if (bursts != bursts_then + 1 || magnitude(periods(burst_time - frame) - 20.0) > 1.0e-6)
+            fail($sformatf("%0d bursts, the last at %.4f T of the calibration frame, after a start 1 ns after the release, expected one at 20 T",
+                           bursts - bursts_then, periods(burst_time - frame)));
+        expect_quiet(40.0, "a start 1 ns after the release of rst_n");
+
+        // Starts up to 18.5 T of the calibration frame run their burst straight after it, at 20 T,
+        // and later ones 1.5 T to 2.5 T after their edge.
+        calibration_starts(16.5 * PERIOD + 100.0, -1.0, 20.0, "a start at 16.5 T of calibration");
+        calibration_starts(17.0 * PERIOD, -1.0, 20.0, "a start at 17 T of calibration");
+        calibration_starts(17.5 * PERIOD - 100.0, -1.0, 20.0, "a start at 17.5 T of calibration");
+        calibration_starts(18.5 * PERIOD - 100.0, -1.0, 20.0, "a start at 18.5 T of calibration");
+        calibration_starts(18.5 * PERIOD + 100.0, -1.0, 21.0, "a start just after 18.5 T of calibration");
+        calibration_starts(16.6 * PERIOD, 19.0 * PERIOD, 20.0, "starts at 16.6 T and 19 T of calibration");
+        calibration_starts(19.0 * PERIOD, -1.0, 21.0, "a start at 19 T of calibration");
+
+        // A start up to 17.5 T of a burst's last frame is refused, and a later one runs the next
+        // burst straight after it. Two edges closer than the least spacing merge, so a second
+        // start inside it after a refused one is lost, and one at the spacing runs a burst.
+        last_frame_starts(16.5 * PERIOD + 100.0, -1.0, 0, "a start at 16.5 T of a burst's last frame");
+        last_frame_starts(17.5 * PERIOD + 100.0, -1.0, 1, "a start just after 17.5 T of a burst's last frame");
+        last_frame_starts(16.5 * PERIOD + 100.0, 3.0 * PERIOD - 500.0, 0, "a refused start and one 0.5 ns inside 3 T");
+        last_frame_starts(16.5 * PERIOD + 100.0, SPACING, 1, "a refused start and one at the least spacing");
+        last_frame_starts(16.5 * PERIOD + 100.0, 4.0 * PERIOD, 1, "a refused start and one half a period after busy fell");
+    endtask
+
     initial begin
-        if (QUIET) exact_program();
-        else       main_program();
+        if (PROGRAM == "exact")       exact_program();
+        else if (PROGRAM == "starts") starts_program();
+        else                          main_program();
         done = 1'b1;
     end
 
@@ -537,18 +713,19 @@ module channel_tb;
 
     bench_clocks clocks (.clk0, .clk90);
 
-    channel_harness #(.QUIET(1'b0), .LABEL("noisy")) noisy (.clk0, .clk90);
-    channel_harness #(.QUIET(1'b1), .LABEL("exact")) exact (.clk0, .clk90);
+    channel_harness #(.QUIET(1'b0), .PROGRAM("main"), .LABEL("noisy")) noisy (.clk0, .clk90);
+    channel_harness #(.QUIET(1'b1), .PROGRAM("exact"), .LABEL("exact")) exact (.clk0, .clk90);
+    channel_harness #(.QUIET(1'b0), .PROGRAM("starts"), .LABEL("starts")) starts (.clk0, .clk90);
 
     initial begin
         int stuck;
         stuck = 0;
-        while (!(noisy.done && exact.done) && $realtime < LIMIT_US * 1.0e6) #1.0e6;
-        if (!(noisy.done && exact.done)) begin
+        while (!(noisy.done && exact.done && starts.done) && $realtime < LIMIT_US * 1.0e6) #1.0e6;
+        if (!(noisy.done && exact.done && starts.done)) begin
             stuck = 1;
-            $display("bench %.3f ns: programs unfinished, expected both done by %.0f us", $realtime / 1000.0, LIMIT_US);
+            $display("bench %.3f ns: programs unfinished, expected all three done by %.0f us", $realtime / 1000.0, LIMIT_US);
         end
-        $display("failures = %0d", noisy.failures + exact.failures + stuck);
+        $display("failures = %0d", noisy.failures + exact.failures + starts.failures + stuck);
         $finish;
     end
 
