@@ -177,12 +177,19 @@ module sequencer #(
 
     // offset, code and the instability check
     logic signed [10:0] previous [2];
-    logic signed [10:0] corrected;
-    logic signed [11:0] change;
+    logic signed [10:0] corrected, corrected_low, corrected_high;
+    logic signed [11:0] change, change_low, change_high;
     logic               compare;
 
-    assign corrected = $signed({1'b0, raw}) - $signed({1'b0, offset});
-    assign change = 12'(corrected) - 12'(previous[phase]);
+    // The last decision may come 14 ns after the rising edge and is read on the falling one,
+    // so the code and its difference are formed for both of its values ahead of it, and the
+    // decision only picks one. A subtraction after it missed the half period at the slow corner.
+    assign corrected_low = $signed({1'b0, bits[9:1], 1'b0}) - $signed({1'b0, offset});
+    assign corrected_high = corrected_low + 11'sd1;
+    assign change_low = 12'(corrected_low) - 12'(previous[phase]);
+    assign change_high = change_low + 12'sd1;
+    assign corrected = decision ? corrected_high : corrected_low;
+    assign change = decision ? change_high : change_low;
     assign compare = burst_on && frame_index[2:1] != 2'd0;
 
     always_ff @(negedge clk or negedge run_n)

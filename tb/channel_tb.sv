@@ -690,7 +690,8 @@ module channel_harness #(
         last_frame_starts(17.5 * PERIOD + 100.0, -1.0, 1, "a start just after 17.5 T of a burst's last frame");
         last_frame_starts(16.5 * PERIOD + 100.0, 3.0 * PERIOD - 500.0, 0, "a refused start and one 0.5 ns inside 3 T");
         last_frame_starts(16.5 * PERIOD + 100.0, SPACING, 1, "a refused start and one at the least spacing");
-        last_frame_starts(16.5 * PERIOD + 100.0, 4.0 * PERIOD, 1, "a refused start and one half a period after busy fell");
+        last_frame_starts(16.5 * PERIOD + 100.0, 4.0 * PERIOD, 1, "a refused start and one 0.1 ns after busy fell");
+        last_frame_starts(16.5 * PERIOD + 100.0, 4.5 * PERIOD - 100.0, 1, "a refused start and one half a period after busy fell");
     endtask
 
     initial begin
