@@ -45,7 +45,7 @@ Pins
      - Asynchronous reset, active low. Its release starts the offset calibration.
    * - start
      - in
-     - Rising edge runs one burst. Any pulse of 5 ns or more counts, wherever it falls in the period.
+     - Rising edge runs one burst. Any pulse of 5 ns or more counts, wherever it falls in the period. Edges less than 3 periods and 4 ns apart may merge into one.
    * - code[10:0]
      - out
      - Corrected code, signed, in LSB. During calibration it carries the raw offset.
@@ -63,7 +63,7 @@ Pins
      - Instability flag of the last burst.
    * - busy
      - out
-     - A burst is pending or running, or calibration is running.
+     - High from the release of ``rst_n`` until calibration ends, while a start is held or being taken, and while a burst runs. Out of reset, a start edge while ``busy`` is low always runs a burst.
    * - vdd
      - supply
      - Analog supply, 1.6 to 1.95 V.
@@ -77,11 +77,15 @@ Pins
 Operation
 ---------
 
-Everything runs on clk0, in frames of 20 periods (T = 41.67 ns). In a sampling frame ``track`` is high from the frame's start, and the switches open on the eighth rising edge of clk0 (I) or of clk90 (Q). The comparator then makes ten decisions while clk0 is high, and after each one the logic pulls one bottom plate of the higher side to vss. The corrected code and ``valid`` come 10.5 periods after an I edge (437 ns) and 10.25 after a Q edge, and the bottom plates return to vref.
+Everything runs on clk0, in frames of 20 periods (T = 41.67 ns), and frames run only when there is work: the calibration frame after reset and the eight frames of a burst. Between them the comparator's clock stops, the switches stay open and the bottom plates rest at vref. In a sampling frame ``track`` is high from the frame's first rising edge of clk0, and the switches open on the eighth rising edge of clk0 (I) or of clk90 (Q). The comparator then makes ten decisions while clk0 is high, and after each one the logic pulls one bottom plate of the higher side to vss. The corrected code and ``valid`` come 10.5 periods after an I edge (437 ns) and 10.25 after a Q edge, and the bottom plates return to vref.
 
-After ``rst_n`` rises, the sequencer runs one calibration frame. The switches stay open, and ``calsw`` ties both plates to vcm and opens on clk0 at 8 T, as an I sample would. The code of that conversion is the offset D_OFF. It is presented as D_OFF - 512 with ``valid`` while ``cal`` is high, and every later code is output as code - D_OFF.
+When ``rst_n`` rises, ``busy`` rises with it, and the sequencer runs one calibration frame, which begins 2.5 to 3.5 periods after the release (the release passes two falling edges of clk0 first). The switches stay open, and ``calsw`` ties both plates to vcm and opens on clk0 at 8 T, as an I sample would. The code of that conversion is the offset D_OFF. It is presented as D_OFF - 512 with ``valid`` while ``cal`` is high, and every later code is output as code - D_OFF. ``busy`` falls at 19.5 T of the calibration frame unless a start is held.
 
-A rising edge on ``start`` is captured, synchronised to clk0 and taken at the next frame boundary. It runs a burst of four pairs, I then Q, one pair every 40 periods (1.67 us). A start during calibration or during a burst is ignored. It is taken 2 to 3 periods after its edge, so a start in the last two periods of the calibration frame or of a burst still runs a burst. Between bursts the comparator's clock stops, the switches stay open and the bottom plates rest at vref.
+A rising edge on ``start`` sets a capture flop of its own, so a pulse of 5 ns counts wherever it falls, and the capture is then synchronised on two falling edges of clk0. From idle, the burst's first frame begins on the next rising edge, 1.5 to 2.5 periods after the start edge, so its first I sampling edge comes 9.5 to 10.5 periods (396 to 438 ns) after the start edge. ``busy`` rises half a period before that frame, 1 to 2 periods after the start edge. A burst is four pairs, I then Q, in eight frames back to back, one pair every 40 periods (1.67 us).
+
+A start during calibration is held, and its burst begins straight after the calibration frame, at 20 T of it. This holds for every start edge from the release of ``rst_n`` up to 18.5 T of the calibration frame, and a later one is taken as from idle. A start edge while ``rst_n`` is low is lost. A start while a burst runs is refused. Because of the synchroniser, that covers start edges up to 17.5 T of the burst's last frame, and a later edge runs the next burst straight after the last frame, from 20 T of it.
+
+Each start edge is taken, held or refused in the period after its synchronisation, and its capture is held clear during that period only. Two start edges 3 periods and 4 ns (129 ns) or more apart therefore count separately: each is taken, held or refused on its own. Edges closer than that may merge into one. For example, starts at 16.6 T and 19.0 T of the calibration frame run one burst, at 20 T. A start refused at the end of a burst keeps ``busy`` high one period longer (to 20.5 T of the last frame), so a start given once ``busy`` is low, out of reset, is never lost. The 4 ns hold the delays that add to the 3 periods at the slow corner: from the synchroniser's clock to the capture flop's clear (1.35 ns) and that flop's recovery time (0.41 ns) for the second edge, and the capture flop's clock-to-output delay and the first synchroniser stage's setup time (0.77 and 0.45 ns) for the first, 3.0 ns in all. These are OpenSTA's figures for the routed sequencer of commit 3c5f70e (``make flow``, ss, 1.6 V, -40 C, 5 % derate).
 
 From the second pair on, each I and Q code is compared with the same code of the previous pair. ``flag`` rises when a difference exceeds 22 LSB (34.4 mV): a difference of 22 passes and one of 23 flags. ``flag`` holds until the next burst starts.
 
@@ -220,7 +224,7 @@ Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high
      - -0.11 to +0.15 LSB (staircase of 1/16 LSB), no missing code
      - model with block-simulated arrays
 
-The logic is held by its own benches in the same CI run. The self-checking testbench around the model and the Icarus reset test report no failure (logic bench). The sequencer, routed with the sky130hd OpenROAD flow, has 0.19 ns of setup slack at the slow corner (ss, 1.6 V, -40 C) and 0.12 ns of hold slack at the fast one (ff, 1.95 V, -40 C), with a 5 % derate on both, and no routing or antenna violation (flow bench).
+The logic has its own benches. The self-checking testbench around the model and the Icarus reset test report no failure (``python3 bench/logic.py`` at commit 3c5f70e). The sequencer, routed with the sky130hd OpenROAD flow, has 2.43 ns of setup slack at the slow corner (ss, 1.6 V, -40 C) and 0.10 ns of hold slack at the fast one (ff, 1.95 V, -40 C), with a 5 % derate on both, and no routing or antenna violation (``make flow && python3 bench/flow_report.py build/flow`` at commit 3c5f70e).
 
 The plots in this datasheet, except the layout's, are drawn by doc/plots.py (``make plots RUN=...``) from the run folders of that CI run: the power run at tt for the held plates, sample 1 of the inl bench for the transfer and INL, and signoff's table of figures for the amplitudes.
 
@@ -249,15 +253,25 @@ Timing and power
    * - Pair
      - 40 periods (1.67 us)
    * - Burst
-     - four pairs, 6.67 us, starting at the first frame boundary 2 to 3 periods after the start edge
+     - four pairs, 160 periods (6.67 us), frames back to back
+   * - Start edge to the burst's first frame, from idle
+     - 1.5 to 2.5 periods (62.5 to 104 ns)
+   * - Start edge to the first I sampling edge, from idle
+     - 9.5 to 10.5 periods (396 to 438 ns)
+   * - Start edge to ``busy`` high, from idle
+     - 1 to 2 periods
+   * - Start held in calibration
+     - any edge up to 18.5 T of the calibration frame, with the burst at its 20 T
    * - Start pulse
      - 5 ns or longer, anywhere in the period
+   * - Least spacing of two start edges that both count
+     - 3 periods and 4 ns (129 ns)
    * - Calibration
-     - one frame after ``rst_n`` rises
+     - one frame, beginning 2.5 to 3.5 periods after ``rst_n`` rises
    * - Average power, one burst every 80 us (100 kS/s), tt
      - 12.3 uW from vdd and vrefcm, 11.4 uW of it idle (the divider's 9 uW, and clkgate's input buffers on the free-running clocks)
 
-The power figure counts vdd and vrefcm. It leaves out vref (the array's switching charge) and vddd (the logic interface). The idle power stays as long as the clocks run. The drawn core is 61.4 x 31.2 um (1916 um^2). The routed sequencer is 6518 um^2 of cells at 45 % utilisation in the flow's core. The arrays, cmgen and clkgate are not drawn yet, so the IP has no total area.
+The power figure counts vdd and vrefcm. It leaves out vref (the array's switching charge) and vddd (the logic interface). The idle power stays as long as the clocks run. The drawn core is 61.4 x 31.2 um (1916 um^2). The routed sequencer is 6656 um^2 of cells (929 instances) at 42 % utilisation in the flow's core (commit 3c5f70e). The arrays, cmgen and clkgate are not drawn yet, so the IP has no total area.
 
 Usable input range
 ------------------
@@ -319,7 +333,7 @@ The transient simulations have no device noise, so noise is an estimate from ``.
 Model
 -----
 
-model/channel_model.sv is a real-number SystemVerilog model of the channel with the channel's pins (inp, inn, vref, vrefcm and the supplies as ``real``), around the same rtl/sequencer.sv. It runs in Icarus Verilog (``iverilog -g2012``) and in Verilator (``--binary --timing``), and ``make model`` checks that both give the same codes. Its parameters are module parameters with the typical corner's values as defaults:
+model/channel_model.sv is a real-number SystemVerilog model of the channel with the channel's pins (inp, inn, vref, vrefcm and the supplies as ``real``), around the same rtl/sequencer.sv. It runs in Icarus Verilog (``iverilog -g2012``) and in Verilator (``--binary --timing``), and ``make model`` checks that both give the same codes. In an event simulator the sequencer resets on the level of ``rst_n`` at time zero, so ``rst_n`` may be declared low (``logic rst_n = 1'b0;``) and released before clk0's first falling edge. tb/reset_tb.sv checks that case. Its parameters are module parameters with the typical corner's values as defaults:
 
 .. list-table::
    :header-rows: 1

@@ -208,10 +208,25 @@ Sequencer
 ---------
 
 Short start pulses
-   ``start`` was sampled on the falling edges of clk0 only, so a pulse shorter than a period could fall between two edges and run no burst (D4). In the logic bench, 10 of 12 pulses of 5 ns spread over the period were lost. The rising edge of ``start`` now sets a capture flop, which the second stage of the synchroniser clears, and every one of the twelve runs exactly one burst. A start taken during calibration or a burst is still ignored, and the transistor benches' burst still begins at 43 T.
+   ``start`` was sampled on the falling edges of clk0 only, so a pulse shorter than a period could fall between two edges and run no burst (D4). In the logic bench, 10 of 12 pulses of 5 ns spread over the period were lost. The rising edge of ``start`` now sets a capture flop, which is synchronised on two falling edges, and every one of the twelve runs exactly one burst.
+
+Refused start hiding the next one
+   The first capture flop was cleared by the synchroniser's second stage, from the second to the fourth falling edge after a start edge, whatever became of the start. The design review found (P3, E4) that a start refused at the end of a burst thus hid a start given half a period after ``busy`` fell, and starts at 16.6 T and 19.0 T of the calibration frame ran no burst while 19.0 T alone did. The capture is now held clear only during the one period in which its request is taken, held or refused (the synchroniser's second stage high and a third stage still low), so the least spacing of two edges that both count is 3 periods in the RTL, and 3 periods and 4 ns with the routed sequencer's delays at the slow corner (3.0 ns of them). With the old clear put back, the logic bench lost the start given 3 T and 4 ns after a refused one (1 failure).
+
+Starts lost around calibration and bursts waiting a frame
+   ``busy`` rose only with ``cal``, 2 to 3 periods after the release of ``rst_n``, and a start in that time or in calibration was dropped (E5). A start between 16.5 T and 17.5 T of a frame was synchronised on the frame-end edge itself and waited a whole frame more (E6). Frames no longer run free. ``busy`` is now high from the release, a start in calibration is held and its burst follows the calibration frame, and a start from idle begins its frame on the rising edge after the synchroniser, 1.5 to 2.5 periods after its edge. The calibration frame's last falling edge takes a request that ends on it, so every start up to 18.5 T of the calibration frame runs its burst at 20 T. The logic bench checks starts at 16.5, 17.0, 17.5 and 18.5 T of the calibration frame and just after 18.5 T. The channel benches pulse start at 10 T, in calibration, and their burst begins at 23 T in place of 43 T.
+
+Glitch on arm at reset
+   In the first version of start on demand, ``arm`` was low while a rising-edge register (the frame has begun) was high and a falling-edge one (the sampling edge is near) was low, both cleared by reset. A reset between 7.5 T and 8 T could clear the second before the first, and ``arm`` fell for an instant: Icarus showed it as a falling edge of ``arm`` outside a frame when the logic bench reset a burst. The falling-edge register now means "the window is open", is high while idle and clears to low, so a reset can only raise ``arm``.
+
+Model unknown after a reset declared low
+   With ``logic rst_n = 1'b0;`` in a testbench and a release before clk0's first falling edge, no clear saw an edge, and the model's outputs stayed unknown for good (E7). In event simulators the sequencer now holds its internal reset high until every process waits (an ``initial #0``) and then hands it ``rst_n``'s level, which makes the missing edge. Synthesis (``SYNTHESIS``) and Verilator take ``rst_n`` as it is. tb/reset_tb.sv runs the model with that reset beside one driven from x to 0, and without the change it counted 3898 unknown outputs.
+
+Decision to flag after start on demand
+   The first routed runs of start on demand gave +0.36 and then -0.036 ns of setup slack at the slow corner (``make flow``), the second after a change of ``arm`` alone. The second missed on the known path from ``decision`` through the offset subtraction and the pair difference to ``flag``. The path moves by tenths of a nanosecond with each synthesis. The code and the pair difference are now formed for both values of the last decision before it comes, and the decision only picks one, which gives 2.43 ns of setup slack at the slow corner and 0.10 ns of hold slack at the fast one (commit 3c5f70e). The worst path now ends on ``code[9]``.
 
 Adders in the flow
-   With the kit's full-adder cells the path from the decision through the offset subtraction and the pair difference to ``flag``, which has the half period before a falling edge, missed by 5.7 ns at the slow corner after routing. The flow maps the arithmetic from gates instead (``ADDER_MAP_FILE`` empty), and the routed sequencer has 0.19 ns of setup slack at the slow corner with the 5 % derate. That path is the one to watch if the logic grows.
+   With the kit's full-adder cells the path from the decision through the offset subtraction and the pair difference to ``flag``, which has the half period before a falling edge, missed by 5.7 ns at the slow corner after routing. The flow maps the arithmetic from gates instead (``ADDER_MAP_FILE`` empty), and the routed sequencer then had 0.19 ns of setup slack at the slow corner with the 5 % derate. That path is the one to watch if the logic grows.
 
 Drawn core
 ----------

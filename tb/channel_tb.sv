@@ -20,7 +20,7 @@ module channel_harness #(
     localparam int  FLAG_LIMIT = 22;
 
     // least spacing of two start edges that both count, as the datasheet states it
-    localparam real SPACING = 3.0 * PERIOD + 2000.0;
+    localparam real SPACING = 3.0 * PERIOD + 4000.0;
 
     // Noise of 0.34 mV rms moves the calibration and each conversion by up to one code,
     // on top of a code of quantisation in each, hence two codes either way.
