@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Failures of the sequencer's self-checking bench and reset test, both run in Icarus Verilog."""
+"""Failures of the sequencer's self-checking bench, reset test and missing-clock test, each run in Icarus Verilog."""
 
 import os
 import re
@@ -8,7 +8,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 DESIGN = ["model/clocks.sv", "model/channel_model.sv", "rtl/sequencer.sv"]
-BENCHES = {"channel_tb": "tb/channel_tb.sv", "reset_tb": "tb/reset_tb.sv"}
+BENCHES = {"channel_tb": "tb/channel_tb.sv", "reset_tb": "tb/reset_tb.sv", "clock_tb": "tb/clock_tb.sv"}
 FAILURES = re.compile(r"\s*failures\s*=")
 COUNT = re.compile(r"\s*failures = (\d+)\s*$")
 

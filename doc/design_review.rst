@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan added C1 and C2, and a review of the first whole channel as built added D1 to D6. The figures of the failing cases are the reviewers' own, worked by hand from the kit's model cards and Liberty tables, with the thresholds behind R2 and R3 checked by one ngspice operating point at ss and -40 C. Every fault below was fixed in the plan before design, and no limit was eased. The last column names the test or run that shows the fix holds, and says so plainly where that test does not exist yet.
+The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the plan and worked concrete cases through it. A second reading of the plan added C1 and C2, a review of the first whole channel as built added D1 to D6, a review of the plan's second phase added P1 to P5, and a review of the channel with its drawn core added E1 to E8. The figures of the failing cases are the reviewers' own, worked by hand from the kit's model cards and Liberty tables, with the thresholds behind R2 and R3 checked by one ngspice operating point at ss and -40 C. The review of the drawn channel also ran schematic simulations of the switch at ss_cold and ff_hot and drove the model and sequencer in Icarus. The faults of the plan were fixed before design, and those of the built channel (D and E) in the design. No limit was eased. The last column names the test or run that shows the fix holds, and says so plainly where that test does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,48 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
      - CI fails under load
      - Measures moved into a control block after the run, on the first plot. frames.py refuses a log that prints a measure twice.
      - power bench (its log shows one initial transient solution); tests/test_frames.py; CI wall and CPU time in the README.
+   * - P3
+     - The capture of ``start`` was held clear from the second to the fourth falling edge after a start edge, whatever became of the start, so a start refused at the end of a burst hid one given half a period after ``busy`` fell.
+     - A controller waits for results that never come
+     - The capture is held clear only in the one period in which its request is taken, held or refused. The least spacing of two start edges that both count is 3 periods and 4 ns, stated in the datasheet.
+     - logic bench: a start refused in a burst's last frame followed by one 0.5 ns inside 3 T (merged, no second burst), one at 3 T and 4 ns, one 0.1 ns after ``busy`` fell and one half a period later, each running its burst.
+   * - E1
+     - The comparator's threshold moves with the plates' common mode, which monotonic switching lowers from 0.5 V to about 0.1 V within a conversion, while the model carried one constant offset and the inl bench none. The stated INL and "no missing code" were unsupported.
+     - The stated linearity was unsupported
+     - E1_FIX
+     - E1_RUN
+   * - E2
+     - The switch's stress bench compared terminal pairs only. At ff_hot with 0.1 V at the input the boost well fell about 0.55 V below the vdd source of the recharge device inside it, a forward-biased junction 1.55 um from the held plate's n+, and nothing had been run on the extracted core.
+     - Injection into the substrate beside the held plate
+     - A wider recharge device (two fingers of 1/0.15 um) catches the top plate near vdd. Each boost well is ringed by a p+ tap on vss.
+     - ``make stress`` (bench/core/stress.toml, stress.sp and junctions.py) on the extracted core at ss_cold, ff_hot and ss at 1.95 V, -40 C, with 0.1 and 0.9 V in: the worst junction went from 428 mV forward (ff_hot, 0.1 V) to 282 mV (ss, 1.95 V, -40 C, 0.1 V), recorded in doc/design_notes.rst. DRC and LVS of the ring, and the core's rows, in signoff/core.toml.
+   * - E3
+     - clk0, clk90, ``rst_n`` and ``start`` came straight from ideal sources.
+     - Bench rule
+     - Every channel bench drives them through 75 ohm, the output resistance of a clock-tree driver, with 100 ps edges.
+     - bench/stimulus.spice in every channel bench, and in the model bench's transistor pair. The zero deck at tt with and without the 75 ohm gave the same codes and the same sampling edge within 1 ps.
+   * - E4
+     - A start refused in calibration or a burst cleared the capture of a later valid edge up to about 3.5 T after it, so starts at 16.6 T and 19.0 T of the calibration frame ran no burst.
+     - A controller's start is lost
+     - As P3. A start in calibration is held and runs its burst straight after the calibration frame.
+     - logic bench: starts at 16.6 T and 19.0 T of the calibration frame, and at 19.0 T alone.
+   * - E5
+     - ``busy`` stayed low for 2 to 3 T after the release of ``rst_n``, and a start given then was dropped.
+     - A controller that waits for ``busy`` low loses its first burst
+     - ``busy`` is high from the release of ``rst_n`` until calibration ends, and while a start is held.
+     - logic bench: ``busy`` windows checked from the release on, a start 1 ns before the release (lost in reset) and one 1 ns after it (held, its burst follows calibration).
+   * - E6
+     - A start between 16.5 and 17.5 T of a free-running frame was taken on the frame-end edge and waited a whole extra frame.
+     - Latency
+     - Frames run on demand. A start from idle begins its first frame on the rising edge after its synchroniser, 1.5 to 2.5 T after the edge.
+     - logic bench: frame spacing and latency checked exactly, starts at 16.5, 17.0, 17.5 and 18.5 T of the calibration frame and just after 18.5 T.
+   * - E7
+     - With ``rst_n`` declared low and released before clk0's first falling edge, no clear saw an edge and the model stayed unknown for good.
+     - Chip-level simulations of the model can stall
+     - In event simulators the sequencer hands its internal reset the level of ``rst_n`` once every process waits at time zero. Synthesis and Verilator take ``rst_n`` as it is.
+     - reset test (tb/reset_tb.sv): the model with that reset beside one driven from x to 0 (3898 unknown outputs before the change, none after).
+   * - E8
+     - With clk90 missing, ``track`` never falls in a Q frame, and the model converted the tracked input into a plausible Q while the transistors' plates follow the input through every decision.
+     - The model hid a clock fault that silicon shows
+     - The model's plates take no DAC step while they still follow the input, as on transistors, so every decision sees the input's sign and Q reads full scale (raw 1023 or 0). The datasheet states it.
+     - clock test (tb/clock_tb.sv, in the logic bench): the model with clk90 held low. A scratch copy of the channel benches with clk90 held low, on the extracted core at tt (commit 02a717d), gave I of +196 and -196 and Q of +511 and -512 for +/-0.3 V, the codes that the model now gives.

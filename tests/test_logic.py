@@ -39,6 +39,7 @@ def run_script(folder, simulator, compiler="true"):
 def test_counts():
     assert logic.read_failures(case("logic_channel_three.txt"), "channel_tb") == 3
     assert logic.read_failures(case("logic_reset_two.txt"), "reset_tb") == 2
+    assert logic.read_failures(case("logic_clock_one.txt"), "clock_tb") == 1
 
 
 @pytest.mark.parametrize("name, message", [
@@ -52,16 +53,19 @@ def test_bad_outputs(name, message):
 
 
 def test_known_sum(tmp_path):
-    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": "logic_reset_two.txt"})
+    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": "logic_reset_two.txt",
+                                           "clock_tb": "logic_clock_one.txt"})
     result = run_script(tmp_path, simulator)
     assert result.returncode == 0
-    assert result.stdout == "failures = 5\n"
+    assert result.stdout == "failures = 6\n"
     assert "q x, expected no x or z" in result.stderr
+    assert "Q code 196" in result.stderr
 
 
 @pytest.mark.parametrize("name", ["logic_missing.txt", "logic_garbled.txt", "logic_two_lines.txt"])
 def test_bad_output_fails_the_run(tmp_path, name):
-    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": name})
+    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": name,
+                                           "clock_tb": "logic_clock_one.txt"})
     result = run_script(tmp_path, simulator)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -69,7 +73,8 @@ def test_bad_output_fails_the_run(tmp_path, name):
 
 
 def test_compile_error(tmp_path):
-    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": "logic_reset_two.txt"})
+    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": "logic_reset_two.txt",
+                                           "clock_tb": "logic_clock_one.txt"})
     result = run_script(tmp_path, simulator, compiler="false")
     assert result.returncode != 0
     assert result.stdout == ""
@@ -77,7 +82,8 @@ def test_compile_error(tmp_path):
 
 
 def test_crash(tmp_path):
-    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": "logic_reset_two.txt"},
+    simulator = fake_simulator(tmp_path, {"channel_tb": "logic_channel_three.txt", "reset_tb": "logic_reset_two.txt",
+                                           "clock_tb": "logic_clock_one.txt"},
                                status=139)
     result = run_script(tmp_path, simulator)
     assert result.returncode != 0
