@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""INL and DNL of the model from its code density, with the arrays of one mismatch sample."""
+"""INL and DNL of the model from its code density, with the comparator and arrays of one mismatch sample."""
 
 import os
 import sys
@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import extract  # noqa: E402
 from frames import MeasureError  # noqa: E402
 
-# typical figures of the model bench for the parameters that the array does not set
-TYPICAL = {"tau_ns": 1.02, "aperture_ns": 0.50, "plate_p_ff": 28.1, "plate_n_ff": 28.1, "offset_mv": 0.0}
+# typical figures of the model bench for the parameters that the threshold deck does not set
+TYPICAL = {"tau_ns": 1.02, "aperture_ns": 0.50, "plate_p_ff": 28.1, "plate_n_ff": 28.1}
 
 
 def histogram(codes):
@@ -69,17 +69,23 @@ def main():
         folder, header, netlist = extract.environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         values = dict(TYPICAL)
-        values.update(extract.run_deck("ratios.sp", folder, header, netlist, extract.CAPACITORS))
+        # one deck for the comparator and both arrays, so they share the sample's draw
+        values.update(extract.run_deck("thresholds.sp", folder, header, netlist,
+                                       extract.THRESHOLDS + extract.CAPACITORS))
         # The INL is a static figure. With the comparator's 0.22 LSB of noise a staircase would
         # need hundreds of conversions a code to average it out, so the noise is left out here.
         values["noise_mv"] = 0.0
         extract.check(values)
+        spread = extract.spread_lsb(values, values["plate_p_ff"], values["plate_n_ff"])
         lines = extract.run_model(folder, "density_tb", extract.parameter_list(values, seed),
                                   [f"step={1.6 / 1024 / 16}"], "density")
         dnl, inl, missing = linearity(read_codes(lines))
     except (MeasureError, ValueError, OSError) as error:
         print(f"Error: inl.py: {error}", file=sys.stderr)
         return 1
+    for name in extract.THRESHOLDS:
+        print(f"{name} = {values[name]:.6g}")
+    print(f"spread_lsb = {spread:.6g}")
     print(f"msb_excess_p_lsb = {msb_excess_lsb(values, 'p'):.6g}")
     print(f"msb_excess_n_lsb = {msb_excess_lsb(values, 'n'):.6g}")
     print(f"dnl_worst_lsb = {dnl:.6g}")

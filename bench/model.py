@@ -89,6 +89,8 @@ def main():
         ("cp_p_ff", values["plate_p_ff"]),
         ("cp_n_ff", values["plate_n_ff"]),
         ("offset_mv", values["offset_mv"]),
+    ] + [(name, values[name]) for name in extract.THRESHOLDS] + [
+        ("spread_lsb", extract.spread_lsb(values, values["plate_p_ff"], values["plate_n_ff"])),
         ("noise_estimate_mv", values["noise_mv"]),
         ("ratio_err_lsb", extract.ratio_error_lsb(values)),
     ] + [(name, values[name]) for name in extract.CAPACITORS] + [

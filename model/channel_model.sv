@@ -4,7 +4,8 @@
 // their charge on the array and the top-plate parasitic once it falls. Each
 // bottom plate pulled to vss moves its side by vref times that capacitor over
 // the side's total, and the comparator adds its offset and noise to the
-// plate difference. The defaults are the typical corner's.
+// plate difference. The offset follows the plates' common mode, which falls
+// with every capacitor switched. The defaults are the typical corner's.
 `timescale 1ps / 1fs
 
 module channel_model #(
@@ -18,9 +19,13 @@ module channel_model #(
     parameter real PARASITIC_P_FF = 28.1,
     parameter real PARASITIC_N_FF = 28.1,
 
-    // comparator: plate difference at which it flips, and its rms input noise
-    // (an estimate from .noise, since the transient has no device noise)
+    // comparator: plate difference at which it flips with the plates at 0.5 V, the change
+    // of that threshold at a plate common mode of 0.3, 0.2 and 0.1 V, and its rms input
+    // noise (an estimate from .noise, since the transient has no device noise)
     parameter real OFFSET_MV = 0.0,
+    parameter real SHIFT_300_MV = 0.0,
+    parameter real SHIFT_200_MV = 0.0,
+    parameter real SHIFT_100_MV = 0.0,
     parameter real NOISE_MV = 0.34,
     parameter int  SEED = 1,
 
@@ -50,10 +55,8 @@ module channel_model #(
 ) (
     input  real               inp,
     input  real               inn,
-    // sets only the plates' common mode, which the differential model leaves out
-    /* verilator lint_off UNUSEDSIGNAL */
+    // sets the plates' common mode in calibration (cmgen's divider, 5/8)
     input  real               vrefcm,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  real               vref,
     input  logic              clk0,
     input  logic              clk90,
@@ -122,32 +125,69 @@ module channel_model #(
     wire calsw = !done && cal;
     wire clkc = clk0 && compen_held;
 
-    // Plates, as their difference without the DAC's steps. The input is taken as
-    // constant between its events, so the filter's step is exact for any input
-    // that the testbench updates often enough.
+    // Plates, as their difference and common mode without the DAC's steps. The
+    // input is taken as constant between its events, so the filter's step is
+    // exact for any input that the testbench updates often enough.
     real plate = 0.0;
+    real common = 0.5;
     real source = 0.0;
+    real source_common = 0.5;
     real since = 0.0;
     logic following = 1'b0;
 
-    always @(inp, inn, track, calsw) begin
-        if (following)
-            plate = source + (plate - source) * $exp(-($realtime - since) / (TAU_NS * 1.0e3));
-        if (calsw)
+    always @(inp, inn, vrefcm, track, calsw) begin
+        real decay;
+        decay = $exp(-($realtime - since) / (TAU_NS * 1.0e3));
+        if (following) begin
+            plate = source + (plate - source) * decay;
+            common = source_common + (common - source_common) * decay;
+        end
+        if (calsw) begin
             plate = 0.0;
+            common = 0.625 * vrefcm;
+        end
         since = $realtime;
         source = inp - inn;
+        source_common = 0.5 * (inp + inn);
         following = track;
     end
 
+    // shares of each side's array that the DAC has pulled to vss
+    function automatic real share_p();
+        real step = 0.0;
+        for (int k = 0; k < 9; k++)
+            if (dacp[k]) step += capacitor_p[k];
+        return step / total_p;
+    endfunction
+
+    function automatic real share_n();
+        real step = 0.0;
+        for (int k = 0; k < 9; k++)
+            if (dacn[k]) step += capacitor_n[k];
+        return step / total_n;
+    endfunction
+
     // plate difference with the bottom plates that the DAC has pulled to vss
     function automatic real difference();
-        real step_p = 0.0, step_n = 0.0;
-        for (int k = 0; k < 9; k++) begin
-            if (dacp[k]) step_p += capacitor_p[k];
-            if (dacn[k]) step_n += capacitor_n[k];
-        end
-        return plate - vref * (step_p / total_p - step_n / total_n);
+        return plate - vref * (share_p() - share_n());
+    endfunction
+
+    // Threshold in volts at the plates' present common mode, linear between the
+    // measured common modes and held beyond the ends.
+    function automatic real threshold();
+        real level, shift;
+        level = common - 0.5 * vref * (share_p() + share_n());
+        if (level >= 0.5)
+            shift = 0.0;
+        else if (level >= 0.3)
+            shift = SHIFT_300_MV * (0.5 - level) / 0.2;
+        else if (level >= 0.2)
+            shift = SHIFT_300_MV + (SHIFT_200_MV - SHIFT_300_MV) * (0.3 - level) / 0.1;
+        else if (level >= 0.1)
+            shift = SHIFT_200_MV + (SHIFT_100_MV - SHIFT_200_MV) * (0.2 - level) / 0.1;
+        else
+            shift = SHIFT_100_MV;
+        return (OFFSET_MV + shift) * 1.0e-3;
     endfunction
 
     // comparator, deciding on clkc's rising edge and holding until the next one
@@ -157,7 +197,7 @@ module channel_model #(
 
     always @(posedge clkc) begin
         noise_v = NOISE_MV * 1.0e-3 * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
-        decision <= powered ? (difference() - OFFSET_MV * 1.0e-3 + noise_v > 0.0) : 1'bx;
+        decision <= powered ? (difference() - threshold() + noise_v > 0.0) : 1'bx;
     end
 
 endmodule

@@ -13,6 +13,15 @@ from frames import MeasureError, log_values  # noqa: E402
 BITS = range(8, -1, -1)
 CAPACITORS = [f"{side}{bit}_ff" for side in "pn" for bit in BITS] + ["pd_ff", "nd_ff"]
 
+# plate common modes of the threshold deck, in mV, and the names it prints
+COMMON_MODES = [500, 300, 200, 100]
+THRESHOLDS = [f"threshold_{mode}_mv" for mode in COMMON_MODES]
+
+# plates' common mode at the sampling edge and the reference, as in every bench
+SAMPLED_COMMON = 0.5
+REFERENCE = 0.8
+LSB_MV = 1e3 * 2 * REFERENCE / 1024
+
 # comparator noise, an estimate from .noise (bench/blocks/comparator_noise.sp): the largest
 # of the four corners, 0.34 mV at ff_hot, since ngspice's transient has no device noise
 NOISE_MV = 0.34
@@ -45,13 +54,13 @@ def failed(log):
 
 
 def block_parameters(folder, header, netlist):
-    """Time constant, sampling instant, top-plate parasitic, offset and capacitors."""
+    """Time constant, sampling instant, top-plate parasitic, thresholds and capacitors."""
     values = {}
     values.update(run_deck("sampling.sp", folder, header, netlist, ["tau_ns", "aperture_ns"]))
     values.update(run_deck("plate.sp", folder, header, netlist, ["plate_p_ff", "plate_n_ff"]))
-    values.update(run_deck("offset.sp", folder, header, netlist, ["offset_mv"]))
-    values.update(run_deck("ratios.sp", folder, header, netlist, CAPACITORS))
+    values.update(run_deck("thresholds.sp", folder, header, netlist, THRESHOLDS + CAPACITORS))
     check(values)
+    values["offset_mv"] = values["threshold_500_mv"]
     values["noise_mv"] = NOISE_MV
     return values
 
@@ -69,6 +78,58 @@ def check(values):
             unit = values[f"{side}{bit}_ff"] / 2 ** bit
             if not 1 < unit < 5:
                 raise MeasureError(f"capacitor {side}{bit} of {values[f'{side}{bit}_ff']} fF")
+    check_thresholds(values)
+
+
+def check_thresholds(values):
+    """The deck's bisection spans +/-40 mV, so a threshold outside it, or one that is not a
+    number, comes from a broken run."""
+    for name in THRESHOLDS:
+        if name not in values:
+            raise MeasureError(f"no {name}")
+        if not -40 < values[name] < 40:
+            raise MeasureError(f"{name} of {values[name]} mV")
+
+
+def decision_common_modes(values, parasitic_p_ff, parasitic_n_ff):
+    """The plates' common mode at each of the ten decisions. Before decision k + 1,
+    monotonic switching has pulled one bit of one side down at each of k steps, which lowers
+    the common mode by half that bit's share of its side. The two sides' shares are averaged."""
+    totals = {}
+    for side, parasitic in (("p", parasitic_p_ff), ("n", parasitic_n_ff)):
+        totals[side] = sum(values[f"{side}{bit}_ff"] for bit in BITS) + values[f"{side}d_ff"] + parasitic
+    level = SAMPLED_COMMON
+    levels = [level]
+    for bit in BITS:
+        share = (values[f"p{bit}_ff"] / totals["p"] + values[f"n{bit}_ff"] / totals["n"]) / 2
+        level -= REFERENCE / 2 * share
+        levels.append(level)
+    return levels
+
+
+def threshold_at(level, values):
+    """The threshold in mV at a plate common mode in volts, linear between the deck's common
+    modes and held beyond the ends, as the model takes it."""
+    points = [(mode * 1e-3, values[name]) for mode, name in zip(COMMON_MODES, THRESHOLDS)]
+    if level >= points[0][0]:
+        return points[0][1]
+    for (upper, above), (lower, below) in zip(points, points[1:]):
+        if level >= lower:
+            return below + (above - below) * (level - lower) / (upper - lower)
+    return points[-1][1]
+
+
+def decision_thresholds(values, parasitic_p_ff, parasitic_n_ff):
+    """The threshold in mV that each of the ten decisions sees."""
+    check_thresholds(values)
+    levels = decision_common_modes(values, parasitic_p_ff, parasitic_n_ff)
+    return [threshold_at(level, values) for level in levels]
+
+
+def spread_lsb(values, parasitic_p_ff, parasitic_n_ff):
+    """Largest less smallest threshold over the ten decisions, in LSB."""
+    thresholds = decision_thresholds(values, parasitic_p_ff, parasitic_n_ff)
+    return (max(thresholds) - min(thresholds)) / LSB_MV
 
 
 def ratio_error_lsb(values):
@@ -86,7 +147,11 @@ def parameter_list(values, seed=1):
     """The model's parameter overrides, as the text of a macro for its testbenches."""
     pairs = [("TAU_NS", values["tau_ns"]), ("APERTURE_NS", values["aperture_ns"]),
              ("PARASITIC_P_FF", values["plate_p_ff"]), ("PARASITIC_N_FF", values["plate_n_ff"]),
-             ("OFFSET_MV", values["offset_mv"]), ("NOISE_MV", values["noise_mv"])]
+             ("OFFSET_MV", values["threshold_500_mv"]),
+             ("SHIFT_300_MV", values["threshold_300_mv"] - values["threshold_500_mv"]),
+             ("SHIFT_200_MV", values["threshold_200_mv"] - values["threshold_500_mv"]),
+             ("SHIFT_100_MV", values["threshold_100_mv"] - values["threshold_500_mv"]),
+             ("NOISE_MV", values["noise_mv"])]
     for side in "pn":
         pairs += [(f"{side.upper()}{bit}_FF", values[f"{side}{bit}_ff"]) for bit in BITS]
         pairs.append((f"{side.upper()}D_FF", values[f"{side}d_ff"]))

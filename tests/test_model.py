@@ -59,9 +59,11 @@ def test_msb_excess():
 # parameter checks and logs
 
 def test_check_rejects_a_broken_run():
-    values = {**ideal_arrays(), "tau_ns": 1.0, "aperture_ns": 0.5, "plate_p_ff": 28, "plate_n_ff": 28}
+    values = {**ideal_arrays(), "tau_ns": 1.0, "aperture_ns": 0.5, "plate_p_ff": 28, "plate_n_ff": 28,
+              "threshold_500_mv": 6.0, "threshold_300_mv": 7.0, "threshold_200_mv": 8.0, "threshold_100_mv": 9.0}
     extract.check(values)
-    for name, wrong in [("tau_ns", 0.0), ("aperture_ns", 50.0), ("plate_n_ff", -3.0), ("p4_ff", 0.0)]:
+    for name, wrong in [("tau_ns", 0.0), ("aperture_ns", 50.0), ("plate_n_ff", -3.0), ("p4_ff", 0.0),
+                        ("threshold_200_mv", 41.0)]:
         with pytest.raises(MeasureError):
             extract.check({**values, name: wrong})
 
@@ -79,10 +81,12 @@ def test_error_lines_void_a_log(tmp_path):
 
 def test_parameter_list_names_every_capacitor():
     values = {**ideal_arrays(), "tau_ns": 1.0, "aperture_ns": 0.5, "plate_p_ff": 28, "plate_n_ff": 29,
-              "offset_mv": -0.2, "noise_mv": 0.34}
+              "threshold_500_mv": -0.2, "threshold_300_mv": -0.2, "threshold_200_mv": -0.2,
+              "threshold_100_mv": -0.2, "noise_mv": 0.34}
     text = extract.parameter_list(values, seed=7)
     assert text.startswith("`define MODEL_PARAMETERS ")
-    for name in ["TAU_NS(1)", "PARASITIC_N_FF(29)", "OFFSET_MV(-0.2)", "P8_FF(677.12)", "ND_FF(2.645)", "SEED(7)"]:
+    for name in ["TAU_NS(1)", "PARASITIC_N_FF(29)", "OFFSET_MV(-0.2)", "SHIFT_100_MV(0)", "P8_FF(677.12)",
+                 "ND_FF(2.645)", "SEED(7)"]:
         assert f".{name}" in text
 
 
