@@ -60,6 +60,126 @@ Comparison in the control language
 Raw offset
    The kit gives the lvt PMOS about 10.9 mV um of threshold mismatch, so the 6 um^2 input devices leave about 7 mV rms of raw offset (comparator_offset, ten samples at tt). We kept the area, because 26 um^2 a side would add about 30 fF to each top plate against the 25 fF budget, and the offset is calibrated out.
 
+Offset across the conversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Monotonic switching lowers the plates' common mode at every step: after step k it is 0.5 V less 0.4 V times the share of the array switched so far, so 0.5 V at the first decision, 0.3 V at the second, 0.2 V at the third, 0.15 V at the fourth and about 0.11 V at the tenth (a little above 0.1 V because the top-plate parasitic takes its share). The calibration removes one constant offset, so what matters for linearity is how far the comparator's threshold moves across the ten decisions of a conversion. A first decision whose threshold differs from the later ones by more than an LSB removes codes at that bit's carries.
+
+The threshold deck (model/thresholds.sp) measures the extracted comparator with both arrays on its plates. The plates are held through 1 Mohm at 0.5, 0.3, 0.2 and 0.1 V, and a bisection on the plate difference finds the threshold at each. The first common mode searches +/-40 mV in 10 steps (78 uV), and each later one +/-6 mV about the one before in 8 steps (47 uV), 34 evaluations of 25 ns in one ngspice run. A result within a step of its window's end fails the run. The same run reads every capacitor of both arrays with AC probes on their bottom plates, so under mismatch the comparator and the arrays belong to one draw (one `.option seed`). For sample 3 at tt the capacitors came out equal to those of model/ratios.sp to the printed digits.
+
+The benches take the threshold of each decision by interpolating linearly between the four common modes at the common mode computed from the capacitors switched before it (model/extract.py), and the spread is the largest less the smallest of those ten thresholds, in LSB. The model does the same in SystemVerilog. It carries OFFSET_MV (the threshold at 0.5 V) and SHIFT_300_MV, SHIFT_200_MV and SHIFT_100_MV (the change at 0.3, 0.2 and 0.1 V against 0.5 V). With the shifts left at zero it behaves as before, which keeps tb/channel_tb.sv's constant offset of 7 mV working. The inl bench now runs the threshold deck in place of model/ratios.sp, and the model bench takes its capacitors from it as well.
+
+Step limit of the threshold deck
+   The old offset deck stepped at most 20 ps. With 100 ps the thresholds of a mismatch sample at tt moved by no more than one bisection step (47 uV), and the deck ran in 13 s of CPU instead of 62 s. With 250 ps they were off by up to 8 mV, so the deck keeps 100 ps.
+
+First figures
+   Before any change to the comparator, the inl bench on the extracted core (``signoff sim signoff/tsusyncsampler.toml inl --corner tt --out build/run/inl_tt -j 2``, commit 7968d2f, all ten samples of the row at tt) gave the thresholds (mV), spreads, INL and worst DNL (LSB) and missing codes below. The row misses its stretch limit of 1 LSB of INL in eight of the ten samples, and eight samples have missing codes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - sample
+        - 0.5 V
+        - 0.3 V
+        - 0.2 V
+        - 0.1 V
+        - spread
+        - INL
+        - worst DNL
+        - missing codes
+      * - 1
+        - 4.73
+        - 3.72
+        - 2.29
+        - -0.69
+        - 3.30
+        - 3.35
+        - +3.47
+        - 11
+      * - 2
+        - 1.52
+        - 1.55
+        - 1.57
+        - 1.73
+        - 0.13
+        - 0.18
+        - +0.21
+        - 0
+      * - 3
+        - 6.13
+        - 6.91
+        - 7.91
+        - 10.09
+        - 2.41
+        - 2.49
+        - +2.51
+        - 8
+      * - 4
+        - -19.80
+        - -20.62
+        - -21.77
+        - -24.14
+        - 2.64
+        - 2.72
+        - +2.70
+        - 10
+      * - 5
+        - 1.13
+        - 1.48
+        - 2.12
+        - 3.36
+        - 1.35
+        - 1.40
+        - +1.36
+        - 3
+      * - 6
+        - 4.34
+        - 4.31
+        - 4.29
+        - 4.22
+        - 0.07
+        - 0.13
+        - -0.11
+        - 0
+      * - 7
+        - 16.05
+        - 15.14
+        - 13.99
+        - 11.62
+        - 2.70
+        - 2.74
+        - +2.83
+        - 10
+      * - 8
+        - -8.71
+        - -9.58
+        - -10.77
+        - -13.42
+        - 2.86
+        - 2.90
+        - +2.83
+        - 10
+      * - 9
+        - -5.98
+        - -5.63
+        - -5.13
+        - -3.98
+        - 1.21
+        - 1.24
+        - +1.36
+        - 3
+      * - 10
+        - 7.77
+        - 8.55
+        - 9.70
+        - 12.06
+        - 2.61
+        - 2.68
+        - +2.57
+        - 10
+
+   The model bench at the four corners, with no mismatch (``signoff sim signoff/tsusyncsampler.toml model --corner tt --out build/run/model_after -j 1`` and ``--corner ss_cold,ss_hot,ff_hot --out build/run/model_corners -j 2``, commit 7968d2f), gave thresholds of -0.20, -0.22, -0.24 and -0.22 mV at tt, -0.12, -0.09, -0.07 and -0.09 mV at ss_cold, -0.20, -0.22, -0.20 and -0.22 mV at ss_hot, and +0.20, +0.13, +0.48 and +0.92 mV at ff_hot, at 0.5, 0.3, 0.2 and 0.1 V. The spreads are 0.03, 0.03, 0.01 and 0.48 LSB. The model's amplitude agrees with the transistors' by -0.04, -0.20, -0.05 and -0.05 % in the same order, as before.
+
 Bootstrapped switch
 -------------------
 

@@ -4,7 +4,7 @@ tsusyncsampler model: the extracted comparator's threshold at four plate common 
 Vdd vdd 0 {vdd}
 Vref vref 0 dc {vref} ac 0
 
-* Plates on the arrays, set by the sources through 1 Mohm. That is 1.4 us against a 25 ns
+* Plates on the arrays, set by the sources through 1 Mohm. That is 1.4 us against a 20 ns
 * evaluation, and it keeps the switches' junction leakage at 105 C from moving the plates.
 Vsourcep sourcep 0 dc 0.5 ac 0
 Vsourcen sourcen 0 dc 0.5 ac 0
@@ -35,12 +35,13 @@ Vn1 xarrayn.bp1 0 dc {vref} ac 0
 Vn0 xarrayn.bp0 0 dc {vref} ac 0
 
 * Switches open, and one evaluation through the buffer that clkgate uses. The comparator rests
-* for 10 ns first: an evaluation 1 ns after the operating point read 3.5 mV at ss_hot.
+* for 5 ns first: an evaluation 1 ns after the operating point read 3.5 mV at ss_hot, while
+* 5, 10 and 30 ns of rest read the same.
 Vinput input 0 0.5
 Rinputp input inp 500
 Rinputn input inn 500
 Xtrack 0 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
-Vclock clocksource 0 pulse(0 {vdd} 10n 100p 100p 20n 41.67n)
+Vclock clocksource 0 pulse(0 {vdd} 5n 100p 100p 20n 41.67n)
 Xclkc clocksource 0 0 vdd vdd clkc sky130_fd_sc_hd__clkbuf_2
 Xcore inp inn topp topn track clkc outp outn vdd 0 core
 Xdecide outp 0 0 vdd vdd decision sky130_fd_sc_hd__buf_2
@@ -81,13 +82,15 @@ alter Rholdn = 1meg
 * Thresholds by bisection, as plate differences (topp less topn) in mV. The first common mode
 * searches +/-40 mV in 10 steps (78 uV), each later one +/-6 mV about the one before in 8
 * steps (47 uV). A result within a step of a window's end is out of range.
+* The first window is centred on 20 uV so that no step lands on exactly 0 V: a schematic with
+* no mismatch is balanced there, and its latch would never leave the metastable point.
 save v(decision) v(balance)
 set first = 1
 set centre = 0
 foreach common 500 300 200 100
   if $first
-    set low = -0.04
-    set high = 0.04
+    set low = -0.03998
+    set high = 0.04002
     let steps = 10
   else
     let bound = $centre - 0.006
@@ -106,7 +109,7 @@ foreach common 500 300 200 100
     let minus = $common * 1e-3 - middle / 2
     alter Vsourcep dc = $&plus
     alter Vsourcen dc = $&minus
-    tran 100p 25n
+    tran 50p 20n
     let last = length(v(decision)) - 1
     let up = v(decision)[last] gt supply / 2
     let down = v(balance)[last] gt supply / 2
