@@ -44,8 +44,11 @@ xpre inp inn clkb pre_p pre_n vdd vss comparator_preamp
 * built up its gain. The tail is wide to keep it out of the regeneration path.
 xsum sum clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * L = 0.3 for matching, the preamplifier's gain divides what is left
-xlip x_p pre_p sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlin x_n pre_n sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt so that the latch trips while the preamplifier's outputs are still low. With a plain
+* nfet the input pair left saturation at a 0.1 V plate common mode before the trip, the gain
+* fell by half, and the latch's offset moved the threshold by up to 3.5 LSB within a conversion.
+xlip x_p pre_p sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlin x_n pre_n sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cross-coupled pairs small so the regeneration nodes stay light
 xcnp reset_b set_b x_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcnn set_b reset_b x_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -70,10 +70,16 @@ The threshold deck (model/thresholds.sp) measures the extracted comparator with 
 The benches take the threshold of each decision by interpolating linearly between the four common modes at the common mode computed from the capacitors switched before it (model/extract.py), and the spread is the largest less the smallest of those ten thresholds, in LSB. The model does the same in SystemVerilog. It carries OFFSET_MV (the threshold at 0.5 V) and SHIFT_300_MV, SHIFT_200_MV and SHIFT_100_MV (the change at 0.3, 0.2 and 0.1 V against 0.5 V). With the shifts left at zero it behaves as before, which keeps tb/channel_tb.sv's constant offset of 7 mV working. The inl bench now runs the threshold deck in place of model/ratios.sp, and the model bench takes its capacitors from it as well.
 
 Step limit of the threshold deck
-   The old offset deck stepped at most 20 ps. With 100 ps the thresholds of a mismatch sample at tt moved by no more than one bisection step (47 uV), and the deck ran in 13 s of CPU instead of 62 s. With 250 ps they were off by up to 8 mV, so the deck keeps 100 ps.
+   The old offset deck stepped at most 20 ps, which costs 62 s of CPU for the 34 evaluations. At 100 ps a mismatch sample at tt gave the same thresholds to within one bisection step (47 uV) in 13 s, but the schematic with no mismatch then decided -1.2 mV high, +0.5 and +1 mV low and +2 mV high: a latch that starts balanced is not excited by the differential mode, so the step control lets it regenerate between steps. At 50 ps the same schematic decides every input from 50 uV up the right way, so the deck steps at most 50 ps. At 250 ps the thresholds were off by up to 8 mV.
+
+Bisection on exactly zero
+   The old offset deck evaluated 0 V first. The schematic with no mismatch is balanced there, and its latch stayed at the metastable point with both outputs low, which voided the run. The first window is now centred on 20 uV, and no later step of the bisection can land on 0 V.
+
+Rest before the evaluation
+   The comparator rests 5 ns before each evaluation instead of 10 ns. On the extracted core with no mismatch, both rests gave the same four thresholds at ss_hot and at ss_cold (scratch copies of the deck), and the deck runs 17 % faster.
 
 First figures
-   Before any change to the comparator, the inl bench on the extracted core (``signoff sim signoff/tsusyncsampler.toml inl --corner tt --out build/run/inl_tt -j 2``, commit 7968d2f, all ten samples of the row at tt) gave the thresholds (mV), spreads, INL and worst DNL (LSB) and missing codes below. The row misses its stretch limit of 1 LSB of INL in eight of the ten samples, and eight samples have missing codes.
+   Before any change to the comparator, the inl bench on the extracted core (``signoff sim signoff/tsusyncsampler.toml inl --corner tt --out build/run/inl_tt2 -j 1``, commit 2de3dbc, all ten samples of the row at tt) gave the thresholds (mV), spreads, INL and worst DNL (LSB) and missing codes below. The row misses its stretch limit of 1 LSB of INL in eight of the ten samples, and eight samples have missing codes. A first run with the deck at 100 ps steps (commit 7968d2f, build/run/inl_tt) gave spreads within 0.06 LSB of these and 11 and 10 missing codes in samples 1 and 8.
 
    .. list-table::
       :header-rows: 1
@@ -88,97 +94,127 @@ First figures
         - worst DNL
         - missing codes
       * - 1
-        - 4.73
-        - 3.72
-        - 2.29
-        - -0.69
-        - 3.30
+        - 4.82
+        - 3.77
+        - 2.34
+        - -0.68
         - 3.35
+        - 3.41
         - +3.47
-        - 11
+        - 13
       * - 2
-        - 1.52
-        - 1.55
+        - 1.54
         - 1.57
-        - 1.73
+        - 1.64
+        - 1.75
         - 0.13
-        - 0.18
+        - 0.19
         - +0.21
         - 0
       * - 3
-        - 6.13
-        - 6.91
-        - 7.91
-        - 10.09
-        - 2.41
-        - 2.49
-        - +2.51
+        - 6.15
+        - 6.83
+        - 7.89
+        - 10.07
+        - 2.38
+        - 2.39
+        - +2.45
         - 8
       * - 4
-        - -19.80
-        - -20.62
-        - -21.77
-        - -24.14
-        - 2.64
+        - -19.78
+        - -20.60
+        - -21.75
+        - -24.17
+        - 2.67
         - 2.72
         - +2.70
         - 10
       * - 5
-        - 1.13
-        - 1.48
-        - 2.12
-        - 3.36
-        - 1.35
+        - 1.23
+        - 1.54
+        - 2.17
+        - 3.50
+        - 1.38
         - 1.40
-        - +1.36
+        - +1.42
         - 3
       * - 6
-        - 4.34
-        - 4.31
+        - 4.36
+        - 4.38
+        - 4.36
         - 4.29
-        - 4.22
-        - 0.07
-        - 0.13
+        - 0.06
+        - 0.11
         - -0.11
         - 0
       * - 7
-        - 16.05
-        - 15.14
-        - 13.99
-        - 11.62
-        - 2.70
-        - 2.74
+        - 16.07
+        - 15.21
+        - 14.01
+        - 11.60
+        - 2.73
+        - 2.78
         - +2.83
         - 10
       * - 8
-        - -8.71
-        - -9.58
-        - -10.77
-        - -13.42
-        - 2.86
-        - 2.90
-        - +2.83
-        - 10
+        - -8.69
+        - -9.56
+        - -10.80
+        - -13.50
+        - 2.92
+        - 3.00
+        - +2.96
+        - 11
       * - 9
-        - -5.98
-        - -5.63
-        - -5.13
-        - -3.98
+        - -5.96
+        - -5.65
+        - -5.11
+        - -3.96
         - 1.21
-        - 1.24
-        - +1.36
+        - 1.21
+        - +1.30
         - 3
       * - 10
-        - 7.77
-        - 8.55
-        - 9.70
-        - 12.06
-        - 2.61
+        - 7.72
+        - 8.54
+        - 9.64
+        - 12.05
+        - 2.64
         - 2.68
         - +2.57
         - 10
 
    The model bench at the four corners, with no mismatch (``signoff sim signoff/tsusyncsampler.toml model --corner tt --out build/run/model_after -j 1`` and ``--corner ss_cold,ss_hot,ff_hot --out build/run/model_corners -j 2``, commit 7968d2f), gave thresholds of -0.20, -0.22, -0.24 and -0.22 mV at tt, -0.12, -0.09, -0.07 and -0.09 mV at ss_cold, -0.20, -0.22, -0.20 and -0.22 mV at ss_hot, and +0.20, +0.13, +0.48 and +0.92 mV at ff_hot, at 0.5, 0.3, 0.2 and 0.1 V. The spreads are 0.03, 0.03, 0.01 and 0.48 LSB. The model's amplitude agrees with the transistors' by -0.04, -0.20, -0.05 and -0.05 % in the same order, as before.
+
+Cause: preamplifier gain falls with the common mode
+   The input pair's own offset does not move. With 10 mV in series with the gate of one side of the input pair, the schematic with no mismatch moved its thresholds by -10.02, -10.00, -10.02 and -10.00 mV at 0.5, 0.3, 0.2 and 0.1 V (tt). With 10 mV in series with the gate of the StrongARM's xlip instead, they moved by 2.25, 2.69, 3.37 and 4.85 mV at tt, by 1.47, 1.54, 1.70 and 2.05 mV at ss_cold and by 3.34, 5.00, 7.09 and 10.25 mV at ff_hot. So the latch's offset reaches the input through the preamplifier's gain, which falls from 4.4 to 2.1 at tt and from 3.0 to 1.0 at ff_hot as the plates go from 0.5 to 0.1 V. The lvt input pair leaves saturation once its drains rise above the plates' common mode plus its threshold, about 0.55 V at a 0.1 V common mode, and the plain nfet pair of the StrongARM only trips at about that level, so at low common modes the last part of the integration has little gain. The latch's mismatch (its input pair alone is about 6 mV rms) then shows as a threshold that moves within the conversion. These runs were scratch copies of the threshold deck on the schematic core with the kit's typical models.
+
+Attempts
+   Every attempt kept the input pair, and so the top-plate load, as it was. Each was first compared on the schematic core, in scratch copies of the threshold deck with the headers of inl samples 1, 3, 4, 7, 8 and 10 at tt (the schematic draws other values than the extracted core, so its samples are not those of the table above). The figure is the range of the four thresholds in LSB, listed for those six samples.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - comparator
+        - range of the thresholds (LSB)
+        - worst
+      * - as built
+        - 1.58, 0.73, 0.94, 1.60, 0.10, 0.95
+        - 1.60
+      * - 1: tail of 0.5/0.5 um, half the current, for a longer integration
+        - 1.67, 0.80, 1.16, 1.72, 0.26, 0.92
+        - 1.72
+      * - 2: StrongARM pair xlip and xlin as nfet_01v8_lvt, same 2/0.3 um
+        - 0.41, 0.64, 0.15, 0.35, 0.53, 0.56
+        - 0.64
+      * - 3: the same lvt pair at 4/0.5 um
+        - 0.17, 0.25, 0.02, 0.17, 0.25, 0.35
+        - 0.35
+      * - 3: the same lvt pair at 8/1 um
+        - 0.04, 0.11, 0.05, 0.05, 0.10, 0.29
+        - 0.29
+
+   A longer integration does not help, because the gain of a dynamic preamplifier is set by its trip level over its overdrive and not by the time it takes. A lower trip does, and a larger latch pair adds its smaller offset on top. Attempt 2 changes only the implant over two devices of the drawn latch row, so it is the one carried into the design and the layout (design/comparator.spice, layout/comparator.py). Attempt 3 meets 0.5 LSB in every sample tried, but the 4/0.5 um and 8/1 um devices do not fit the drawn StrongARM row, whose neighbours sit at the minimum spacing on both sides. Drawing it needs a row of its own, which moves the comparator's inputs, and that is left open.
 
 Bootstrapped switch
 -------------------

@@ -148,7 +148,7 @@ def draw(layout, labels=False):
             down(s, x, y, 300)
 
         mos(s, -1585, N1 + 1000, "n", 1, 0.15)            # xcnp / xcnn
-        mos(s, -2735, N1, "n", 2, 0.3)                    # xlip / xlin
+        mos(s, -2735, N1, "n", 2, 0.3, lvt=True)          # xlip / xlin
         mos(s, -3735, N1, "n", 1, 0.15)                   # xrstp / xrstn
         down(s, -3590, N1, N1_TAP + 230)
 
