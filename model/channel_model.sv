@@ -26,7 +26,7 @@ module channel_model #(
     parameter real SHIFT_300_MV = 0.0,
     parameter real SHIFT_200_MV = 0.0,
     parameter real SHIFT_100_MV = 0.0,
-    parameter real NOISE_MV = 0.34,
+    parameter real NOISE_MV = 0.36,
     parameter int  SEED = 1,
 
     // capacitors of the P side, MSB first, then the dummy

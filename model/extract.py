@@ -23,8 +23,8 @@ REFERENCE = 0.8
 LSB_MV = 1e3 * 2 * REFERENCE / 1024
 
 # comparator noise, an estimate from .noise (bench/blocks/comparator_noise.sp): the largest
-# of the four corners, 0.34 mV at ff_hot, since ngspice's transient has no device noise
-NOISE_MV = 0.34
+# of the four corners, 0.36 mV at ff_hot, since ngspice's transient has no device noise
+NOISE_MV = 0.36
 
 
 def run_deck(deck, folder, header, netlist, names):
