@@ -72,7 +72,7 @@ def main():
         # one deck for the comparator and both arrays, so they share the sample's draw
         values.update(extract.run_deck("thresholds.sp", folder, header, netlist,
                                        extract.THRESHOLDS + extract.CAPACITORS))
-        # The INL is a static figure. With the comparator's 0.22 LSB of noise a staircase would
+        # The INL is a static figure. With the comparator's 0.23 LSB of noise a staircase would
         # need hundreds of conversions a code to average it out, so the noise is left out here.
         values["noise_mv"] = 0.0
         extract.check(values)

@@ -65,7 +65,7 @@ Offset across the conversion
 
 Monotonic switching lowers the plates' common mode at every step: after step k it is 0.5 V less 0.4 V times the share of the array switched so far, so 0.5 V at the first decision, 0.3 V at the second, 0.2 V at the third, 0.15 V at the fourth and about 0.11 V at the tenth (a little above 0.1 V because the top-plate parasitic takes its share). The calibration removes one constant offset, so what matters for linearity is how far the comparator's threshold moves across the ten decisions of a conversion. A first decision whose threshold differs from the later ones by more than an LSB removes codes at that bit's carries.
 
-The threshold deck (model/thresholds.sp) measures the extracted comparator with both arrays on its plates. The plates are held through 1 Mohm at 0.5, 0.3, 0.2 and 0.1 V, and a bisection on the plate difference finds the threshold at each. The first common mode searches +/-40 mV in 10 steps (78 uV), and each later one +/-6 mV about the one before in 8 steps (47 uV), 34 evaluations of 25 ns in one ngspice run. A result within a step of its window's end fails the run. The same run reads every capacitor of both arrays with AC probes on their bottom plates, so under mismatch the comparator and the arrays belong to one draw (one `.option seed`). For sample 3 at tt the capacitors came out equal to those of model/ratios.sp to the printed digits.
+The threshold deck (model/thresholds.sp) measures the extracted comparator with both arrays on its plates. The plates are held through 1 Mohm at 0.5, 0.3, 0.2 and 0.1 V, and a bisection on the plate difference finds the threshold at each. The first common mode searches +/-40 mV in 10 steps (78 uV), and each later one +/-6 mV about the one before in 8 steps (47 uV), 34 evaluations of 20 ns in one ngspice run. A result within a step of its window's end fails the run. The same run reads every capacitor of both arrays with AC probes on their bottom plates, so under mismatch the comparator and the arrays belong to one draw (one ``.option seed``). For sample 3 at tt the capacitors came out equal to those of model/ratios.sp to the printed digits.
 
 The benches take the threshold of each decision by interpolating linearly between the four common modes at the common mode computed from the capacitors switched before it (model/extract.py), and the spread is the largest less the smallest of those ten thresholds, in LSB. The model does the same in SystemVerilog. It carries OFFSET_MV (the threshold at 0.5 V) and SHIFT_300_MV, SHIFT_200_MV and SHIFT_100_MV (the change at 0.3, 0.2 and 0.1 V against 0.5 V). With the shifts left at zero it behaves as before, which keeps tb/channel_tb.sv's constant offset of 7 mV working. The inl bench now runs the threshold deck in place of model/ratios.sp, and the model bench takes its capacitors from it as well.
 
@@ -184,7 +184,7 @@ First figures
         - +2.57
         - 10
 
-   The model bench at the four corners, with no mismatch (``signoff sim signoff/tsusyncsampler.toml model --corner tt --out build/run/model_after -j 1`` and ``--corner ss_cold,ss_hot,ff_hot --out build/run/model_corners -j 2``, commit 7968d2f), gave thresholds of -0.20, -0.22, -0.24 and -0.22 mV at tt, -0.12, -0.09, -0.07 and -0.09 mV at ss_cold, -0.20, -0.22, -0.20 and -0.22 mV at ss_hot, and +0.20, +0.13, +0.48 and +0.92 mV at ff_hot, at 0.5, 0.3, 0.2 and 0.1 V. The spreads are 0.03, 0.03, 0.01 and 0.48 LSB. The model's amplitude agrees with the transistors' by -0.04, -0.20, -0.05 and -0.05 % in the same order, as before.
+   The model bench at the four corners, with no mismatch and the deck at 100 ps steps (``signoff sim signoff/tsusyncsampler.toml model --corner tt --out build/run/model_after -j 1`` and ``--corner ss_cold,ss_hot,ff_hot --out build/run/model_corners -j 2``, commit 7968d2f), gave thresholds of -0.20, -0.22, -0.24 and -0.22 mV at tt, -0.12, -0.09, -0.07 and -0.09 mV at ss_cold, -0.20, -0.22, -0.20 and -0.22 mV at ss_hot, and +0.20, +0.13, +0.48 and +0.92 mV at ff_hot, at 0.5, 0.3, 0.2 and 0.1 V. The spreads are 0.03, 0.03, 0.01 and 0.48 LSB. The model's amplitude agrees with the transistors' by -0.04, -0.20, -0.05 and -0.05 % in the same order, as before. With the deck at 50 ps (commit 2de3dbc, build/run/model_tt2) tt gave -0.18, -0.20, -0.22 and -0.25 mV, a spread of 0.04 LSB.
 
 Cause: preamplifier gain falls with the common mode
    The input pair's own offset does not move. With 10 mV in series with the gate of one side of the input pair, the schematic with no mismatch moved its thresholds by -10.02, -10.00, -10.02 and -10.00 mV at 0.5, 0.3, 0.2 and 0.1 V (tt). With 10 mV in series with the gate of the StrongARM's xlip instead, they moved by 2.25, 2.69, 3.37 and 4.85 mV at tt, by 1.47, 1.54, 1.70 and 2.05 mV at ss_cold and by 3.34, 5.00, 7.09 and 10.25 mV at ff_hot. So the latch's offset reaches the input through the preamplifier's gain, which falls from 4.4 to 2.1 at tt and from 3.0 to 1.0 at ff_hot as the plates go from 0.5 to 0.1 V. The lvt input pair leaves saturation once its drains rise above the plates' common mode plus its threshold, about 0.55 V at a 0.1 V common mode, and the plain nfet pair of the StrongARM only trips at about that level, so at low common modes the last part of the integration has little gain. The latch's mismatch (its input pair alone is about 6 mV rms) then shows as a threshold that moves within the conversion. These runs were scratch copies of the threshold deck on the schematic core with the kit's typical models.
@@ -214,7 +214,117 @@ Attempts
         - 0.04, 0.11, 0.05, 0.05, 0.10, 0.29
         - 0.29
 
-   A longer integration does not help, because the gain of a dynamic preamplifier is set by its trip level over its overdrive and not by the time it takes. A lower trip does, and a larger latch pair adds its smaller offset on top. Attempt 2 changes only the implant over two devices of the drawn latch row, so it is the one carried into the design and the layout (design/comparator.spice, layout/comparator.py). Attempt 3 meets 0.5 LSB in every sample tried, but the 4/0.5 um and 8/1 um devices do not fit the drawn StrongARM row, whose neighbours sit at the minimum spacing on both sides. Drawing it needs a row of its own, which moves the comparator's inputs, and that is left open.
+   A longer integration does not help, because the gain of a dynamic preamplifier is set by its trip level over its overdrive and not by the time it takes. A lower trip does, because the input pair then stays saturated to the end of the integration at every common mode, and a larger latch pair adds its smaller offset on top. Attempt 2 changes only the implant over two devices of the drawn latch row, so it is the one carried into the design and the layout (design/comparator.spice, layout/comparator.py). Attempt 3 meets 0.5 LSB in every sample tried, but the 4/0.5 um and 8/1 um devices do not fit the drawn StrongARM row, whose neighbours sit at the minimum spacing on both sides. Drawing it needs a row of its own, which moves the comparator's inputs, and that is left open.
+
+Attempt 2 on the drawn core
+   With the lvt latch pair drawn (commit ef09e5a), the inl bench on the extracted core (``signoff sim signoff/tsusyncsampler.toml inl --corner tt --out build/run/inl_lvt -j 1``) gave the figures below. The device type changes the draw of every sample, so the raw thresholds are not those of the first table. The spread is 0.10 to 1.21 LSB against 0.06 to 3.35 LSB before, and INL is 0.19 to 1.21 LSB against 0.11 to 3.41 LSB. Only sample 1 still has missing codes (3, against 13), and it alone misses the stretch limit of 1 LSB of INL. Samples 1, 4 and 10 keep spreads above 0.5 LSB, so the limit of 0.5 LSB of spread is not met in every sample. After three attempts these figures stand, and attempt 3's larger latch pair is the step that is left.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - sample
+        - 0.5 V
+        - 0.3 V
+        - 0.2 V
+        - 0.1 V
+        - spread
+        - INL
+        - worst DNL
+        - missing codes
+      * - 1
+        - 10.53
+        - 10.18
+        - 9.73
+        - 8.54
+        - 1.21
+        - 1.21
+        - +1.30
+        - 3
+      * - 2
+        - -6.74
+        - -6.81
+        - -6.83
+        - -7.00
+        - 0.16
+        - 0.19
+        - +0.21
+        - 0
+      * - 3
+        - -1.89
+        - -1.73
+        - -1.57
+        - -1.21
+        - 0.41
+        - 0.45
+        - +0.47
+        - 0
+      * - 4
+        - 6.70
+        - 6.44
+        - 6.04
+        - 5.32
+        - 0.84
+        - 0.86
+        - -0.87
+        - 0
+      * - 5
+        - -13.07
+        - -12.95
+        - -12.78
+        - -12.43
+        - 0.39
+        - 0.38
+        - -0.43
+        - 0
+      * - 6
+        - 9.20
+        - 9.22
+        - 9.11
+        - 8.89
+        - 0.20
+        - 0.19
+        - -0.23
+        - 0
+      * - 7
+        - 14.75
+        - 14.86
+        - 15.03
+        - 15.47
+        - 0.44
+        - 0.52
+        - +0.53
+        - 0
+      * - 8
+        - -3.14
+        - -3.12
+        - -3.10
+        - -2.98
+        - 0.10
+        - 0.19
+        - -0.17
+        - 0
+      * - 9
+        - -7.28
+        - -7.26
+        - -7.19
+        - -7.03
+        - 0.16
+        - 0.20
+        - +0.21
+        - 0
+      * - 10
+        - -24.08
+        - -24.25
+        - -24.46
+        - -24.95
+        - 0.53
+        - 0.55
+        - -0.62
+        - 0
+
+   The drawn core with the lvt latch pair passes KLayout's and Magic's DRC and Netgen's LVS, and its rows give a decision time of 2.68, 6.12, 4.44 and 1.73 ns at tt, ss_cold, ss_hot and ff_hot (2.97, 6.81, 4.90 and 1.91 ns before), held amplitudes of -1.16, -1.74, -1.74 and -0.98 % and a top-plate parasitic of 28.1, 28.9, 29.1 and 27.3 fF as before. Both planted faults are still caught (``signoff run signoff/core.toml --out build/run/core -j 2``, SIGNOFF OPEN on plate_parasitic alone). The comparator's block benches on the schematic (``signoff sim bench/blocks/comparator.toml comparator_noise comparator_decide comparator_kickback comparator_plate --corner tt,ss_cold,ss_hot,ff_hot --out build/run/blocks_lvt -j 1``) give decision times of 1.30 to 5.00 ns (1.47 to 5.58 before), noise of 0.16 to 0.36 mV against 0.47 mV (0.15 to 0.34 before, ff_hot the largest), kickback of at most 0.006 mV and a reset-state plate load of 2.12 to 2.54 fF as before. The lower trip shortens the integration, which costs the small rise in noise, and the model's noise estimate is now 0.36 mV.
+
+   The model bench at the four corners (``signoff sim signoff/tsusyncsampler.toml model --out build/run/model_lvt -j 2``, commit df80b41) gives thresholds of -0.25, -0.23, -0.25 and -0.23 mV at tt, -0.10, -0.12, -0.10 and -0.12 mV at ss_cold, -0.25, -0.23, -0.25 and -0.23 mV at ss_hot and -0.49, -0.51, -0.53 and -0.56 mV at ff_hot, at 0.5, 0.3, 0.2 and 0.1 V, so spreads of 0.01, 0.01, 0.01 and 0.04 LSB (ff_hot was 0.48 LSB before). The model's amplitude agrees with the transistors' by -0.04, -0.20, -0.05 and -0.05 %, as before.
 
 Bootstrapped switch
 -------------------
