@@ -152,31 +152,29 @@ module channel_model #(
         following = track;
     end
 
-    // shares of each side's array that the DAC has pulled to vss
-    function automatic real share_p();
-        real step = 0.0;
-        for (int k = 0; k < 9; k++)
-            if (dacp[k]) step += capacitor_p[k];
-        return step / total_p;
-    endfunction
+    // shares of each side's array that the DAC has pulled to vss, taken once a decision
+    real share_p = 0.0, share_n = 0.0;
 
-    function automatic real share_n();
-        real step = 0.0;
-        for (int k = 0; k < 9; k++)
-            if (dacn[k]) step += capacitor_n[k];
-        return step / total_n;
-    endfunction
+    task automatic update_shares();
+        real step_p = 0.0, step_n = 0.0;
+        for (int k = 0; k < 9; k++) begin
+            if (dacp[k]) step_p += capacitor_p[k];
+            if (dacn[k]) step_n += capacitor_n[k];
+        end
+        share_p = step_p / total_p;
+        share_n = step_n / total_n;
+    endtask
 
     // plate difference with the bottom plates that the DAC has pulled to vss
     function automatic real difference();
-        return plate - vref * (share_p() - share_n());
+        return plate - vref * (share_p - share_n);
     endfunction
 
     // Threshold in volts at the plates' present common mode, linear between the
     // measured common modes and held beyond the ends.
     function automatic real threshold();
         real level, shift;
-        level = common - 0.5 * vref * (share_p() + share_n());
+        level = common - 0.5 * vref * (share_p + share_n);
         if (level >= 0.5)
             shift = 0.0;
         else if (level >= 0.3)
@@ -197,6 +195,7 @@ module channel_model #(
 
     always @(posedge clkc) begin
         noise_v = NOISE_MV * 1.0e-3 * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        update_shares();
         decision <= powered ? (difference() - threshold() + noise_v > 0.0) : 1'bx;
     end
 
