@@ -65,7 +65,7 @@ Offset across the conversion
 
 Monotonic switching lowers the plates' common mode at every step: after step k it is 0.5 V less 0.4 V times the share of the array switched so far, so 0.5 V at the first decision, 0.3 V at the second, 0.2 V at the third, 0.15 V at the fourth and about 0.11 V at the tenth (a little above 0.1 V because the top-plate parasitic takes its share). The calibration removes one constant offset, so what matters for linearity is how far the comparator's threshold moves across the ten decisions of a conversion. A first decision whose threshold differs from the later ones by more than an LSB removes codes at that bit's carries.
 
-The threshold deck (model/thresholds.sp) measures the extracted comparator with both arrays on its plates. The plates are held through 1 Mohm at 0.5, 0.3, 0.2 and 0.1 V, and a bisection on the plate difference finds the threshold at each. The first common mode searches +/-40 mV in 10 steps (78 uV), and each later one +/-6 mV about the one before in 8 steps (47 uV), 34 evaluations of 20 ns in one ngspice run. A result within a step of its window's end fails the run. The same run reads every capacitor of both arrays with AC probes on their bottom plates, so under mismatch the comparator and the arrays belong to one draw (one ``.option seed``). For sample 3 at tt the capacitors came out equal to those of model/ratios.sp to the printed digits.
+The threshold deck (model/thresholds.sp) measures the extracted comparator with both arrays on its plates. The plates are held through 1 Mohm at 0.5, 0.3, 0.2 and 0.1 V, and a bisection on the plate difference finds the threshold at each. The first common mode searches +/-40 mV in 10 steps (78 uV), and each later one +/-6 mV about the one before in 8 steps (47 uV), 34 evaluations of 20 ns in one ngspice run. A result within a step of its window's end fails the run. The same run reads every capacitor of both arrays with AC probes on their bottom plates, so under mismatch the comparator and the arrays belong to one draw (one ``.option seed``). For sample 3 at tt the capacitors came out equal to those of model/ratios.sp to the printed digits. The deck takes 15 s of CPU at tt with no mismatch (13.7 s for the old offset and capacitor decks together) and about 25 s under mismatch (sample 1 of the inl bench).
 
 The benches take the threshold of each decision by interpolating linearly between the four common modes at the common mode computed from the capacitors switched before it (model/extract.py), and the spread is the largest less the smallest of those ten thresholds, in LSB. The model does the same in SystemVerilog. It carries OFFSET_MV (the threshold at 0.5 V) and SHIFT_300_MV, SHIFT_200_MV and SHIFT_100_MV (the change at 0.3, 0.2 and 0.1 V against 0.5 V). With the shifts left at zero it behaves as before, which keeps tb/channel_tb.sv's constant offset of 7 mV working. The inl bench now runs the threshold deck in place of model/ratios.sp, and the model bench takes its capacitors from it as well.
 
