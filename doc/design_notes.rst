@@ -73,7 +73,7 @@ Step limit of the threshold deck
    The old offset deck stepped at most 20 ps, which costs 62 s of CPU for the 34 evaluations. At 100 ps a mismatch sample at tt gave the same thresholds to within one bisection step (47 uV) in 13 s, but the schematic with no mismatch then decided -1.2 mV high, +0.5 and +1 mV low and +2 mV high: a latch that starts balanced is not excited by the differential mode, so the step control lets it regenerate between steps. At 50 ps the same schematic decides every input from 50 uV up the right way, so the deck steps at most 50 ps. At 250 ps the thresholds were off by up to 8 mV.
 
 Bisection on exactly zero
-   The old offset deck evaluated 0 V first. The schematic with no mismatch is balanced there, and its latch stayed at the metastable point with both outputs low, which voided the run. The first window is now centred on 20 uV, and no later step of the bisection can land on 0 V.
+   The old offset deck evaluated 0 V first. The schematic with no mismatch is balanced there, and its latch stayed at the metastable point, so the two outputs were not complementary at the end of the evaluation and the run failed. The first window is now centred on 20 uV, and no later step of the bisection can land on 0 V.
 
 Rest before the evaluation
    The comparator rests 5 ns before each evaluation instead of 10 ns. On the extracted core with no mismatch, both rests gave the same four thresholds at ss_hot and at ss_cold (scratch copies of the deck), and the deck runs 17 % faster.
