@@ -165,8 +165,12 @@ module channel_model #(
         share_n = step_n / total_n;
     endtask
 
-    // plate difference with the bottom plates that the DAC has pulled to vss
+    // Plate difference with the bottom plates that the DAC has pulled to vss. While the
+    // switch is still closed (a sampling clock that never came) the plates follow the input,
+    // and each DAC step dies away within a few time constants, long before the next decision.
     function automatic real difference();
+        if (following)
+            return source + (plate - source) * $exp(-($realtime - since) / (TAU_NS * 1.0e3));
         return plate - vref * (share_p - share_n);
     endfunction
 
@@ -174,7 +178,7 @@ module channel_model #(
     // measured common modes and held beyond the ends.
     function automatic real threshold();
         real level, shift;
-        level = common - 0.5 * vref * (share_p + share_n);
+        level = following ? source_common : common - 0.5 * vref * (share_p + share_n);
         if (level >= 0.5)
             shift = 0.0;
         else if (level >= 0.3)
