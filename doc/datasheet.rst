@@ -89,10 +89,12 @@ Each start edge is taken, held or refused in the period after its synchronisatio
 
 From the second pair on, each I and Q code is compared with the same code of the previous pair. ``flag`` rises when a difference exceeds 22 LSB (34.4 mV): a difference of 22 passes and one of 23 flags. ``flag`` holds until the next burst starts.
 
+Each sampling clock must run through the whole frame. If clk90 is missing, the switches never open in a Q frame, and the plates follow the input through all ten decisions. Every DAC step then dies away through the input network within a few nanoseconds, so each decision sees the sign of the input at its clock edge, and the Q code reads full scale: 1023 - D_OFF with the input positive at clk0's rising edges and -D_OFF with it negative. The I codes are not affected. For a DC input of +0.3 V and then -0.3 V, the channel on transistors gave I codes of +196 and -196 and Q codes of +511 and -512 (calibrated zero of 0, scratch copy of the channel benches with clk90 held low, extracted core, tt, commit 02a717d), and the model gives the same codes (tb/clock_tb.sv). Without clk0 nothing runs, since the sequencer is clocked by it, and ``busy`` stays high from the release of ``rst_n``.
+
 Results
 -------
 
-Every figure below comes from the CI run of commit 06e0ba6 (``bash .ci/run`` on a clean clone, which runs ``signoff run`` on signoff/tsusyncsampler.toml and signoff/core.toml), and the CI run of commit 6a81d60 gave the same figures. Channel figures are transistor simulations of the whole channel in ngspice, with the drawn core simulated from its extracted netlist (capacitance only) and the arrays, cmgen and clkgate from their schematics with estimated wire loads. signoff's own table of figures (spec/values.csv) labels these runs "schematic", although the netlist in each run folder holds the extracted core. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, res and cap high), ss_hot (ss, 1.6 V, 105 C, high) and ff_hot (ff, 1.95 V, 105 C, low).
+Every figure below comes from the CI run of commit 942e395 (``bash .ci/run`` on a clean clone, which runs ``signoff run`` on signoff/tsusyncsampler.toml and signoff/core.toml). Channel figures are transistor simulations of the whole channel in ngspice, with the drawn core simulated from its extracted netlist (capacitance only) and the arrays, cmgen and clkgate from their schematics with estimated wire loads. signoff's own table of figures (spec/values.csv) labels these runs "schematic", although the netlist in each run folder holds the extracted core. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, res and cap high), ss_hot (ss, 1.6 V, 105 C, high) and ff_hot (ff, 1.95 V, 105 C, low).
 
 .. list-table::
    :header-rows: 1
@@ -114,10 +116,10 @@ Every figure below comes from the CI run of commit 06e0ba6 (``bash .ci/run`` on 
      - channel, extracted core
    * - Conversion finished after the sampling edge, worst of four
      - 500 ns
-     - 437.1 ns
-     - 436.8 ns
-     - 436.9 ns
-     - 437.2 ns
+     - 437.4 ns
+     - 437.0 ns
+     - 437.0 ns
+     - 437.5 ns
      - channel, extracted core
    * - Flag on the settled tone, second pair
      - 0
@@ -158,22 +160,22 @@ Every figure below comes from the CI run of commit 06e0ba6 (``bash .ci/run`` on 
      - +/-2 %
      - -0.04 %
      - -0.20 %
-     - -0.05 %
+     - +0.14 %
      - -0.05 %
      - model against channel
    * - Held tone on the plates at an I and a Q edge, core alone
      - +/-2 %
-     - -1.16 %
+     - -1.13 %
+     - -1.73 %
      - -1.74 %
-     - -1.74 %
-     - -0.98 %
+     - -0.93 %
      - extracted core
    * - Decision of one LSB on floating plates, core alone
      - 12 ns
-     - 2.97 ns
-     - 6.81 ns
-     - 4.90 ns
-     - 1.91 ns
+     - 2.68 ns
+     - 6.12 ns
+     - 4.44 ns
+     - 1.73 ns
      - extracted core
    * - Top-plate parasitic a side (core, cmgen, cdac wiring)
      - 25 fF
@@ -190,7 +192,7 @@ Every figure below comes from the CI run of commit 06e0ba6 (``bash .ci/run`` on 
      - 0.000
      - cdac schematic
 
-Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high, at -40 C and at 105 C (twenty runs of the channel), and the INL with ten samples of both arrays at tt:
+Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high, at -40 C and at 105 C (twenty runs of the channel), and the linearity with ten samples of the comparator and both arrays at tt:
 
 .. list-table::
    :header-rows: 1
@@ -205,34 +207,121 @@ Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high
      - channel, extracted core
    * - Code of +0.6 V against ideal
      - +/-4 %
-     - +1.56 to +1.82 %
+     - +1.04 to +2.08 %
      - channel, extracted core
    * - Code of -0.6 V against ideal
      - +/-4 %
-     - +1.56 to +1.82 %
+     - +1.30 to +2.08 %
      - channel, extracted core
    * - Raw offset
      - none
-     - -19 to +11 LSB
+     - -14 to +9 LSB
      - channel, extracted core
+   * - Spread of the comparator's threshold over the ten decisions of a conversion
+     - none (0.5 LSB aimed at)
+     - 0.06 to 1.01 LSB, over 0.5 LSB in four samples
+     - extracted core with both arrays
    * - INL from code density, end-point fit
      - 1 LSB (stretch)
-     - 0.09 to 0.18 LSB
-     - model with block-simulated arrays
+     - 0.10 to 1.08 LSB, over 1 LSB in one sample
+     - model with each decision's threshold and both arrays of the sample
    * - Worst DNL
      - none
-     - -0.11 to +0.15 LSB (staircase of 1/16 LSB), no missing code
-     - model with block-simulated arrays
+     - -0.94 to +1.04 LSB (staircase of 1/16 LSB)
+     - the same
+   * - Missing codes
+     - none
+     - one in one sample (sample 5), none in the other nine
+     - the same
 
-The logic has its own benches. The self-checking testbench around the model and the Icarus reset test report no failure (``python3 bench/logic.py`` at commit 3c5f70e). The sequencer, routed with the sky130hd OpenROAD flow, has 2.43 ns of setup slack at the slow corner (ss, 1.6 V, -40 C) and 0.10 ns of hold slack at the fast one (ff, 1.95 V, -40 C), with a 5 % derate on both, and no routing or antenna violation (``make flow && python3 bench/flow_report.py build/flow`` at commit 3c5f70e).
+The logic has its own benches. The self-checking testbench around the model, the Icarus reset test and the test with clk90 held low report no failure. The sequencer, routed with the sky130hd OpenROAD flow, has 2.43 ns of setup slack at the slow corner (ss, 1.6 V, -40 C) and 0.10 ns of hold slack at the fast one (ff, 1.95 V, -40 C), with a 5 % derate on both, and no routing or antenna violation.
 
-The plots in this datasheet, except the layout's, are drawn by doc/plots.py (``make plots RUN=...``) from the run folders of that CI run: the power run at tt for the held plates, sample 1 of the inl bench for the transfer and INL, and signoff's table of figures for the amplitudes.
+The plots in this datasheet, except the layout's, are drawn by doc/plots.py (``make plots RUN=...``) from the run folders of the same CI run: the power run at tt for the held plates, sample 1 of the inl bench for the transfer and INL, and signoff's table of figures for the amplitudes.
 
 .. image:: amplitude.png
 
 .. image:: held_plates.png
 
 The gain of about +2 % at every corner is the top-plate parasitic's: each DAC step is vref times its capacitor over the array plus Cp, so codes grow by Cp over the array (2.0 % at tt, 2.7 % on the cap-low array at ff_hot). The tracking loss of the input network takes 1.0 to 1.7 % off the held tone. Both move with the cap corner, in opposite directions.
+
+Linearity
+---------
+
+Monotonic switching lowers the plates' common mode at every decision: 0.5 V at the first, 0.3 V at the second, 0.2 V at the third, 0.15 V at the fourth and about 0.11 V at the last. The comparator's threshold follows its input common mode, and the calibration removes only its value at the start of a conversion. What is left is the spread of the threshold over the ten decisions, which widens or narrows the codes at each bit's carries, and removes codes where it passes about one LSB. We trace it to the latch's own offset, which reaches the input through a preamplifier gain that falls as the common mode drops. The input pair's offset itself does not move.
+
+The inl bench measures the threshold of the extracted comparator at 0.5, 0.3, 0.2 and 0.1 V by bisection (model/thresholds.sp), with both arrays on the plates and the comparator and arrays drawing one mismatch sample, and reads every capacitor of both arrays in the same run. Each decision's threshold is interpolated at its own common mode, and the model then converts a staircase of 1/16 LSB steps with those thresholds and capacitors, without noise. Ten samples at tt in the CI run of commit 942e395 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Threshold at 0.5, 0.3, 0.2, 0.1 V (mV)
+     - Spread (LSB)
+     - INL (LSB)
+     - Worst DNL (LSB)
+     - Missing codes
+   * - 1
+     - -9.55, -9.53, -9.46, -9.25
+     - 0.18
+     - 0.19
+     - +0.21
+     - 0
+   * - 2
+     - +8.89, +8.82, +8.65, +8.35
+     - 0.33
+     - 0.38
+     - +0.40
+     - 0
+   * - 3
+     - -11.97, -11.95, -11.97, -12.04
+     - 0.06
+     - 0.10
+     - +0.08
+     - 0
+   * - 4
+     - +3.26, +3.52, +3.92, +4.79
+     - 0.93
+     - 0.96
+     - -0.94
+     - 0
+   * - 5
+     - -1.66, -2.01, -2.41, -3.32
+     - 1.01
+     - 1.08
+     - +1.04
+     - 1
+   * - 6
+     - +13.65, +13.54, +13.37, +12.93
+     - 0.44
+     - 0.45
+     - -0.49
+     - 0
+   * - 7
+     - +15.53, +15.64, +15.76, +16.11
+     - 0.35
+     - 0.39
+     - +0.40
+     - 0
+   * - 8
+     - -14.86, -15.07, -15.24, -15.59
+     - 0.44
+     - 0.45
+     - -0.49
+     - 0
+   * - 9
+     - +2.79, +3.00, +3.26, +3.80
+     - 0.61
+     - 0.64
+     - +0.72
+     - 0
+   * - 10
+     - +11.39, +11.60, +11.86, +12.30
+     - 0.56
+     - 0.57
+     - -0.68
+     - 0
+
+INL is against the line through the end points, and DNL and missing codes leave out the two end codes. Sample 5 misses code -2, at mid-scale, where the first decision's threshold meets those of the later ones. The effect on the tone's amplitude is small: near mid-scale one of I and Q barely moves sqrt(I^2 + Q^2), and an error of one LSB at the second decision's carries (+/-256 LSB) is 0.4 % of that code. Without mismatch the spread is 0.01 to 0.03 LSB at the four corners (model bench).
 
 Timing and power
 ----------------
@@ -328,7 +417,7 @@ The band is 3.5 degrees wide (within the 0.5 degree step) at every corner, about
 Noise
 -----
 
-The transient simulations have no device noise, so noise is an estimate from ``.noise`` (bench/blocks/comparator_noise.sp): the comparator's preamplifier at its evaluation bias, weighted by the integration window of a decision. It gives 0.15 to 0.34 mV rms input-referred over the four corners (0.34 mV, 0.22 LSB, at ff_hot), and kT/C on 1.36 pF a side adds 78 uV rms differential at 27 C. Repeated codes of a settled tone should therefore differ by well under one LSB rms, far below the flag's 22 LSB. The model carries the 0.34 mV estimate as Gaussian noise on each decision.
+The transient simulations have no device noise, so noise is an estimate from ``.noise`` (bench/blocks/comparator_noise.sp): the comparator's preamplifier at its evaluation bias, weighted by the integration window of a decision. It gives 0.16 to 0.36 mV rms input-referred over the four corners (0.36 mV, 0.23 LSB, at ff_hot), and kT/C on 1.36 pF a side adds 78 uV rms differential at 27 C. Repeated codes of a settled tone should therefore differ by well under one LSB rms, far below the flag's 22 LSB. The model carries the 0.36 mV estimate as Gaussian noise on each decision.
 
 Model
 -----
@@ -351,16 +440,19 @@ model/channel_model.sv is a real-number SystemVerilog model of the channel with 
      - top-plate parasitic of each side
      - AC of the extracted core, cmgen and the cdac's wiring (model/plate.sp)
    * - OFFSET_MV
-     - plate difference at which the comparator flips
-     - bisection on the extracted comparator (model/offset.sp)
+     - plate difference at which the comparator flips, with the plates at 0.5 V
+     - bisection on the extracted comparator with both arrays (model/thresholds.sp)
+   * - SHIFT_300_MV, SHIFT_200_MV, SHIFT_100_MV
+     - change of that threshold with the plates at 0.3, 0.2 and 0.1 V, interpolated at the plates' common mode of each decision
+     - the same run
    * - NOISE_MV
      - comparator noise, rms
      - estimate from ``.noise``, see above
    * - P8_FF .. P0_FF, PD_FF, N8_FF .. ND_FF
      - each capacitor of both arrays and the dummies
-     - AC probe on each bottom plate (model/ratios.sp)
+     - AC probe on each bottom plate, in the same run (model/thresholds.sp)
 
-The model bench runs these decks at each corner, runs the model on the tone, and runs one I/Q pair of the same tone on transistors. At each corner of the CI run of commit 06e0ba6 it gave:
+The model bench runs these decks at each corner, runs the model on the tone, and runs one I/Q pair of the same tone on transistors. At each corner of the CI run of commit 942e395 it gave:
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +461,7 @@ The model bench runs these decks at each corner, runs the model on the tone, and
      - TAU_NS
      - APERTURE_NS
      - Cp (fF)
-     - OFFSET_MV
+     - Threshold at 0.5, 0.3, 0.2, 0.1 V (mV)
      - I, Q (model)
      - I, Q (transistors)
      - Agreement
@@ -377,7 +469,7 @@ The model bench runs these decks at each corner, runs the model on the tone, and
      - 1.048
      - 0.93
      - 28.14
-     - -0.19
+     - -0.25, -0.23, -0.25, -0.23
      - 125, 226
      - 127, 225
      - -0.04 %
@@ -385,39 +477,39 @@ The model bench runs these decks at each corner, runs the model on the tone, and
      - 1.246
      - 1.32
      - 28.93
-     - -0.07
+     - -0.10, -0.12, -0.10, -0.12
      - 130, 219
      - 131, 219
      - -0.20 %
    * - ss_hot
-     - 1.289
-     - 1.24
+     - 1.262
+     - 1.23
      - 29.06
-     - -0.19
-     - 126, 222
+     - -0.25, -0.23, -0.25, -0.28
+     - 127, 222
      - 128, 221
-     - -0.05 %
+     - +0.14 %
    * - ff_hot
-     - 0.881
-     - 0.82
+     - 0.869
+     - 0.81
      - 27.27
-     - -0.42
+     - -0.49, -0.51, -0.49, -0.51
      - 128, 227
      - 130, 226
      - -0.05 %
 
-The capacitors are the kit's nominal values at each corner (2.645 fF a unit at tt), with no ratio error. The model leaves out charge injection, kickback, droop and the DAC's settling, which the transistor benches hold within their budgets. Its I codes come 1 to 2 LSB below the transistors', a phase difference of about half a degree. The INL plot below is the model's, with both arrays of mismatch sample 1.
+The capacitors are the kit's nominal values at each corner (2.645 fF a unit at tt), with no ratio error. The model leaves out charge injection, kickback, droop and the DAC's settling, which the transistor benches hold within their budgets. Its I codes come 1 to 2 LSB below the transistors', a phase difference of about half a degree. The INL plot below is the model's, with the thresholds and both arrays of mismatch sample 1.
 
 .. image:: transfer_inl.png
 
 Rows not met
 ------------
 
-The top-plate parasitic is 27.3 to 29.1 fF a side against 25 fF (plate_parasitic of signoff/core.toml, pending after four recorded attempts, best figure 29.1 fF at ss_hot). Of that, 17 to 18 fF are the extracted core's, mostly the main switch, whose width is set by its Ron, and 10 fF are the wire estimates of the cdac (8 fF) and cmgen (2 fF), which are not drawn. The parasitic sets the gain of about +2 %. Every channel row is met with it, and so is the mismatch bench at the crossing of ss, 1.6 V with res and cap low, outside CI: +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB in twenty samples. The stretch aim of 2 uW for clkgate's idle power reads 2.60 uW at tt, because its input buffers see the free-running clocks.
+The top-plate parasitic is 27.3 to 29.1 fF a side against 25 fF (plate_parasitic of signoff/core.toml, pending after four recorded attempts, best figure 29.1 fF at ss_hot). Of that, 17 to 18 fF are the extracted core's, mostly the main switch, whose width is set by its Ron, and 10 fF are the wire estimates of the cdac (8 fF) and cmgen (2 fF), which are not drawn. The parasitic sets the gain of about +2 %. Every channel row is met with it, and so is the mismatch bench at the crossing of ss, 1.6 V with res and cap low, outside CI: +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB in twenty samples. The stretch aim of 2 uW for clkgate's idle power reads 2.60 uW at tt, because its input buffers see the free-running clocks. The stretch row of 1 LSB of INL reads 1.08 LSB in one of ten samples, and the spread of the comparator's threshold over a conversion passes the 0.5 LSB aimed at in four (see Linearity), after three recorded attempts on the comparator. A larger lvt latch pair, which met 0.5 LSB on the schematic, needs a latch row of its own in the drawn core.
 
 Layout
 ------
 
 .. image:: core_layout.png
 
-The drawn core holds both bootstrapped switches, mirrored about the comparator's axis, and the comparator with its lvt input pair in common centroid. It measures 61.4 x 31.2 um (1916 um^2) and passes KLayout's and Magic's DRC and Netgen's LVS. Every channel figure above is simulated on its extracted netlist (capacitance only). The arrays, cmgen and clkgate are not drawn and are simulated from their schematics with estimated wire loads.
+The drawn core holds both bootstrapped switches, mirrored about the comparator's axis, and the comparator with its lvt input pair in common centroid. It measures 61.4 x 31.2 um (1916 um^2) and passes KLayout's and Magic's DRC and Netgen's LVS. Each switch's boost well is ringed by a p+ tap on vss, which collects what its junctions inject into the substrate before it reaches the held plate. No junction of the extracted core passes 282 mV forward, and no net goes more than 143 mV below vss, over a whole sampling cycle at ss_cold, ff_hot and ss at 1.95 V, -40 C with 0.1 or 0.9 V at the inputs (``make stress`` at commit 9f02125). Every channel figure above is simulated on its extracted netlist (capacitance only). The arrays, cmgen and clkgate are not drawn and are simulated from their schematics with estimated wire loads.

@@ -326,6 +326,9 @@ Attempt 2 on the drawn core
 
    The model bench at the four corners (``signoff sim signoff/tsusyncsampler.toml model --out build/run/model_lvt -j 2``, commit df80b41) gives thresholds of -0.25, -0.23, -0.25 and -0.23 mV at tt, -0.10, -0.12, -0.10 and -0.12 mV at ss_cold, -0.25, -0.23, -0.25 and -0.23 mV at ss_hot and -0.49, -0.51, -0.53 and -0.56 mV at ff_hot, at 0.5, 0.3, 0.2 and 0.1 V, so spreads of 0.01, 0.01, 0.01 and 0.04 LSB (ff_hot was 0.48 LSB before). The model's amplitude agrees with the transistors' by -0.04, -0.20, -0.05 and -0.05 %, as before.
 
+Figures with the switch's new recharge device
+   The wider recharge device of the switch (see "Junctions and rails in the extracted core") came in after these runs. It changes the extracted core's device list, and with it the mismatch draw of every comparator device, so the samples of the CI run of commit 942e395 (``bash .ci/run`` on a clean clone) are other comparators than those of the table above. That run gives spreads of 0.06 to 1.01 LSB, INL of 0.10 to 1.08 LSB and worst DNL of -0.94 to +1.04 LSB. Samples 4, 5, 9 and 10 have spreads of 0.93, 1.01, 0.61 and 0.56 LSB, and sample 5 alone has a missing code and misses the stretch limit of 1 LSB of INL. The model bench gives spreads of 0.01 to 0.03 LSB at the four corners. These figures stand, with the spread and the INL row in signoff/pending, and a larger lvt latch pair in a row of its own is the step that is left.
+
 Bootstrapped switch
 -------------------
 
@@ -636,10 +639,13 @@ Run time over its aim
         - 177 s
         - 0 / -1 LSB
 
-   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. A tighter one does not: with chgtol at 1e-15 instead of 1e-14, on the final deck, the zero deck gave the same residual and raw offset (0 and 0 LSB) and a held difference within 1 uV, in 130267 iterations against 68741. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start straight from its sources with 100 ps edges. Together that is 2.3 times faster on the zero deck. In clean-clone CI runs the summed CPU time fell from 22349 s (commit d7bacdb) to 9127 s with these changes (commit 5a0953a), still over the 2.5 hours aimed at, and to 8356 s (2.32 hours, 1327 s of wall time) once the core's hold bench was mended too (commit 2daca76, see the drawn core's notes). The next run of the same design (commit fd968d9, equal figures) took 9350 s (2.60 hours) and 1525 s of wall time, so the sum sits on the aim and moves with the machine's load. The zero deck's four runs took 166 s each on average among CI's eight at once, and the one at tt 115 s with one other run beside it, so .ci/run now leaves two cores free where there are more than four: the CI run of 485a0a1 took 1829 s of wall time and 8631 s of CPU time (2.40 hours), within the spread of the runs with eight at once and 29 s over the 30 minutes of wall time aimed at. The run of 588b2a0, the same again with six at once, took 1744 s of wall time and 8785 s of CPU time (2.44 hours). Four runs of the same design thus gave 8356 to 9350 s, around the 2.5 hours aimed at. Most of a quiet period's 168 time steps fall on the four clock edges, where clkgate's kit cells switch on every edge of the free-running clocks (the zero deck's steps by phase of the period), so that is where a faster channel bench would come from.
+   Run times also depend on how many runs shared the machine. Bypass and KLU make each Newton iteration cheaper; the other changes take fewer of them. A looser truncation-error tolerance moves the codes, so trtol stays at XSPICE's 1. A tighter one does not: with chgtol at 1e-15 instead of 1e-14, on the final deck, the zero deck gave the same residual and raw offset (0 and 0 LSB) and a held difference within 1 uV, in 130267 iterations against 68741. The two mismatch samples that reltol had moved (ss_cold, 105 C, samples 1 and 5) were rerun with bypass and 5 ns steps: zero codes 0 and -1 LSB, raw offsets -5 and -8 LSB and +/-0.6 V codes of +2.08 %, as in the CI run of d7bacdb, with held +0.6 V differences within 0.02 mV of it. Both channel configurations now use ``klu bypass=1``, every channel deck steps up to 5 ns, and the bench drives clk0, clk90, rst_n and start from its sources with 100 ps edges (now through 75 ohm, the output resistance of a clock-tree driver, which changed neither the codes nor the run time). Together that is 2.3 times faster on the zero deck. In clean-clone CI runs the summed CPU time fell from 22349 s (commit d7bacdb) to 9127 s with these changes (commit 5a0953a), still over the 2.5 hours aimed at, and to 8356 s (2.32 hours, 1327 s of wall time) once the core's hold bench was mended too (commit 2daca76, see the drawn core's notes). The next run of the same design (commit fd968d9, equal figures) took 9350 s (2.60 hours) and 1525 s of wall time, so the sum sits on the aim and moves with the machine's load. The zero deck's four runs took 166 s each on average among CI's eight at once, and the one at tt 115 s with one other run beside it, so .ci/run now leaves two cores free where there are more than four: the CI run of 485a0a1 took 1829 s of wall time and 8631 s of CPU time (2.40 hours), within the spread of the runs with eight at once and 29 s over the 30 minutes of wall time aimed at. The run of 588b2a0, the same again with six at once, took 1744 s of wall time and 8785 s of CPU time (2.44 hours). Four runs of the same design thus gave 8356 to 9350 s, around the 2.5 hours aimed at. Most of a quiet period's 168 time steps fall on the four clock edges, where clkgate's kit cells switch on every edge of the free-running clocks (the zero deck's steps by phase of the period), so that is where a faster channel bench would come from.
 
 Run time with the model, logic and flow benches
-   The model bench costs about 330 s of CPU time a corner at tt, 280 s of it in its transistor pair, and the flow about 530 s, mostly in OpenROAD's pin access before global and detailed routing. With these, the inl bench and the earlier 8356 to 9350 s of the channel, a CI run would have passed the 3 hours of CPU time allowed. Two cuts were tried on the model's transistor pair: steps of up to 0.25 ns in place of 0.1 ns in its sampling deck took that deck from 49 to 27 s at tt (two runs side by side) and moved the time constant by 0.8 %, which we kept, and a tone that starts only two periods before the burst, which saved nothing (280 s either way), so the pair runs the tone benches' tone from time zero as before. A power run with 0 V in place of the tone gave 12.26 uW against 12.28 uW and still took 613 s, so the power bench keeps its tone. The detuned bench now ends with the second pair's I code, 20 periods earlier, because the flag rises on that code's difference at its phase at every corner, and the same comparison on Q is checked by the logic bench on the model. The CI run of commit 06e0ba6 then took 10547 s of CPU time (2.93 hours) and 2139 s of wall time with six runs at once, and that of 68d49ef, with the same figures, 12133 s (3.37 hours) and 2420 s. With at most four runs at once (commit 6a81d60) it took 12296 s and 3434 s, so fewer runs at once did not lower the sum, and .ci/run went back to six. The sum moves with the machine's load and stays open in signoff/pending.
+   The model bench costs about 330 s of CPU time a corner at tt, 280 s of it in its transistor pair, and the flow about 530 s, mostly in OpenROAD's pin access before global and detailed routing. With these, the inl bench and the earlier 8356 to 9350 s of the channel, a CI run would have passed the 3 hours of CPU time allowed. Two cuts were tried on the model's transistor pair: steps of up to 0.25 ns in place of 0.1 ns in its sampling deck took that deck from 49 to 27 s at tt (two runs side by side) and moved the time constant by 0.8 %, which we kept, and a tone that starts only two periods before the burst, which saved nothing (280 s either way), so the pair runs the tone benches' tone from time zero as before. A power run with 0 V in place of the tone gave 12.26 uW against 12.28 uW and still took 613 s, so the power bench keeps its tone. The detuned bench now ends with the second pair's I code, 20 periods earlier, because the flag rises on that code's difference at its phase at every corner, and the same comparison on Q is checked by the logic bench on the model. The CI run of commit 06e0ba6 then took 10547 s of CPU time (2.93 hours) and 2139 s of wall time with six runs at once, and that of 68d49ef, with the same figures, 12133 s (3.37 hours) and 2420 s. With at most four runs at once (commit 6a81d60) it took 12296 s and 3434 s, so fewer runs at once did not lower the sum, and .ci/run went back to six. The sum moves with the machine's load and stayed open in signoff/pending.
+
+Run time with bursts on demand
+   Each channel deck now pulses ``start`` in calibration, so its burst follows the calibration frame at 23 T in place of 43 T, and every deck is 20 periods (0.83 us) shorter: the zero deck runs 1.8 us, the tone deck 4.3 us and the mismatch deck 3.4 us. The threshold deck adds about 2 s a corner to the model bench and about 20 s a sample to the inl bench. The CI run of commit 942e395 on a clean clone took 4810 s of CPU time (1.34 hours) and 1053 s of wall time with six runs at once, well inside the 10800 s allowed and the 9000 s aimed at. Its channel ran at about 33 s of CPU a simulated microsecond (the zero deck 60 s at each corner, the tone deck 138 to 168 s, a mismatch sample 78 to 124 s, from the run folders' file times), against the 64 s of the earlier runs, so most of the drop is the machine's and not the shorter decks'. Had every part run at the earlier rate, the same run would have taken about 9300 s, still under 10800 s, so CI time is no longer a pending row.
 
 Verdict check in CI
    The CI run of commit 06e0ba6 exited with status 1 although signoff/tsusyncsampler.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN with its one pending row. .ci/run accepted a last line of exactly "SIGNOFF PASS", and signoff prints the configuration's name and counts after it. The check now accepts any last line that starts with "SIGNOFF PASS" or "SIGNOFF OPEN".
@@ -647,7 +653,7 @@ Verdict check in CI
 Model
 -----
 
-The model (model/channel_model.sv) takes its parameters from four block decks under model/, run by bench/model.py at each corner on the extracted core, cdac, cmgen and clkgate. Figures below are from ``signoff sim signoff/tsusyncsampler.toml model``, ``inl`` or ``array`` at the corners given.
+The model (model/channel_model.sv) takes its parameters from three block decks under model/, run by bench/model.py at each corner on the extracted core, cdac, cmgen and clkgate. Figures below are from ``signoff sim signoff/tsusyncsampler.toml model``, ``inl`` or ``array`` at the corners given.
 
 Capacitors from the charge of each step
    The first capacitor deck switched each bit of an array with its top held at 0.5 V and integrated the top source's current over the step. At tt it gave 2.61 fF for the LSB and 2.85 fF for the dummy against 2.645 fF, 171.5 fF for bit 6 against 169.3, and the figures moved by up to 0.8 fF when the step limit went from 0.2 to 0.02 ns. A mismatch sample moves a unit by about 0.012 fF, so that was no measure at all. The deck now puts an AC probe on each bottom plate in turn, on the array's inner net by its flattened name (xarrayp.bp8), and reads the current into the held top: 677.12 fF for bit 8, 2.645 fF for the LSB and the dummy, exact to the kit's value at tt.
@@ -660,6 +666,9 @@ Comparator offset straight after the operating point
 
 Noise in the code density
    With the comparator's noise estimate (0.34 mV, 0.22 LSB rms) in the staircase, eight conversions a code gave a DNL of -0.62 to +0.66 LSB and an INL of 0.46 to 0.57 LSB (two samples at tt), almost all of it counting noise: pairs of neighbouring codes held 4 and 12 conversions. The INL is a static figure, so the inl bench runs the staircase without noise, sixteen steps a code, and the same two samples give 0.12 and 0.13 LSB.
+
+A Q that the transistors would not give
+   With clk90 held low, ``track`` never falls in a Q frame. The model still subtracted each DAC step from the tracked plate difference, so its successive approximation converged on the tracked input and gave a plausible Q (the I code of a DC input, 196 for +0.3 V). On transistors the switch holds the plates on the input through every decision, the DAC steps die away within a few time constants, and every decision sees the input's sign: a scratch copy of the channel benches with clk90 held low (extracted core, tt, commit 02a717d) gave Q codes of +511 and -512 for +0.3 and -0.3 V. While the plates still follow the input, the model now compares the tracked difference alone, and tb/clock_tb.sv, run by the logic bench, checks both signs (16 failures on the model before the change, none after).
 
 Sequencer
 ---------

@@ -105,8 +105,8 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
    * - E1
      - The comparator's threshold moves with the plates' common mode, which monotonic switching lowers from 0.5 V to about 0.1 V within a conversion, while the model carried one constant offset and the inl bench none. The stated INL and "no missing code" were unsupported.
      - The stated linearity was unsupported
-     - E1_FIX
-     - E1_RUN
+     - Partly mended. The threshold is measured at plate common modes of 0.5, 0.3, 0.2 and 0.1 V on the extracted core, and the model takes one threshold per decision. The cause is the latch's own offset seen through a preamplifier gain that falls with the common mode. The StrongARM's input pair is now lvt, so the latch trips before the preamplifier's pair leaves saturation, which cut the worst spread from 3.35 to about 1 LSB. Four of ten samples still pass the 0.5 LSB aimed at after three recorded attempts, and a larger lvt latch pair, which met it on the schematic, needs a latch row of its own. The spread and the INL row stand in signoff/pending.
+     - inl bench: thresholds, spread, INL, worst DNL and missing codes of ten mismatch samples at tt (CI run of commit 942e395: spread 0.06 to 1.01 LSB, INL 0.10 to 1.08 LSB, one missing code in one sample); model bench: thresholds and spread at every corner (0.01 to 0.03 LSB); the datasheet states these figures.
    * - E2
      - The switch's stress bench compared terminal pairs only. At ff_hot with 0.1 V at the input the boost well fell about 0.55 V below the vdd source of the recharge device inside it, a forward-biased junction 1.55 um from the held plate's n+, and nothing had been run on the extracted core.
      - Injection into the substrate beside the held plate
