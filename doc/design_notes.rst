@@ -645,7 +645,7 @@ Run time with the model, logic and flow benches
    The model bench costs about 330 s of CPU time a corner at tt, 280 s of it in its transistor pair, and the flow about 530 s, mostly in OpenROAD's pin access before global and detailed routing. With these, the inl bench and the earlier 8356 to 9350 s of the channel, a CI run would have passed the 3 hours of CPU time allowed. Two cuts were tried on the model's transistor pair: steps of up to 0.25 ns in place of 0.1 ns in its sampling deck took that deck from 49 to 27 s at tt (two runs side by side) and moved the time constant by 0.8 %, which we kept, and a tone that starts only two periods before the burst, which saved nothing (280 s either way), so the pair runs the tone benches' tone from time zero as before. A power run with 0 V in place of the tone gave 12.26 uW against 12.28 uW and still took 613 s, so the power bench keeps its tone. The detuned bench now ends with the second pair's I code, 20 periods earlier, because the flag rises on that code's difference at its phase at every corner, and the same comparison on Q is checked by the logic bench on the model. The CI run of commit 06e0ba6 then took 10547 s of CPU time (2.93 hours) and 2139 s of wall time with six runs at once, and that of 68d49ef, with the same figures, 12133 s (3.37 hours) and 2420 s. With at most four runs at once (commit 6a81d60) it took 12296 s and 3434 s, so fewer runs at once did not lower the sum, and .ci/run went back to six. The sum moves with the machine's load and stayed open in signoff/pending.
 
 Run time with bursts on demand
-   Each channel deck now pulses ``start`` in calibration, so its burst follows the calibration frame at 23 T in place of 43 T, and every deck is 20 periods (0.83 us) shorter: the zero deck runs 1.8 us, the tone deck 4.3 us and the mismatch deck 3.4 us. The threshold deck adds about 2 s a corner to the model bench and about 20 s a sample to the inl bench. The CI run of commit 942e395 on a clean clone took 4810 s of CPU time (1.34 hours) and 1053 s of wall time with six runs at once, well inside the 10800 s allowed and the 9000 s aimed at. Its channel ran at about 33 s of CPU a simulated microsecond (the zero deck 60 s at each corner, the tone deck 138 to 168 s, a mismatch sample 78 to 124 s, from the run folders' file times), against the 64 s of the earlier runs, so most of the drop is the machine's and not the shorter decks'. Had every part run at the earlier rate, the same run would have taken about 9300 s, still under 10800 s, so CI time is no longer a pending row.
+   Each channel deck now pulses ``start`` in calibration, so its burst follows the calibration frame at 23 T in place of 43 T, and every deck is 20 periods (0.83 us) shorter: the zero deck runs 1.8 us, the tone deck 4.3 us and the mismatch deck 3.4 us. The threshold deck adds about 2 s a corner to the model bench and about 20 s a sample to the inl bench. The CI run of commit 942e395 on a clean clone took 4810 s of CPU time (1.34 hours) and 1053 s of wall time with six runs at once, well inside the 10800 s allowed and the 9000 s aimed at. Its channel ran at about 33 s of CPU a simulated microsecond (the zero deck 60 s at each corner, the tone deck 138 to 168 s, a mismatch sample 78 to 124 s, from the run folders' file times), against the 64 s of the earlier runs, so most of the drop is the machine's and not the shorter decks'. Had every part run at the earlier rate, the same run would have taken about 9300 s, still under 10800 s, so CI time is no longer a pending row. A second clean-clone run, of commit e650454, which changed only documents, plots and the pending list, gave the same figures in 6040 s of CPU time and 1310 s of wall time.
 
 Verdict check in CI
    The CI run of commit 06e0ba6 exited with status 1 although signoff/tsusyncsampler.toml ended SIGNOFF PASS and signoff/core.toml SIGNOFF OPEN with its one pending row. .ci/run accepted a last line of exactly "SIGNOFF PASS", and signoff prints the configuration's name and counts after it. The check now accepts any last line that starts with "SIGNOFF PASS" or "SIGNOFF OPEN".

@@ -80,7 +80,7 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 
 ## Run time
 
-The clean-clone CI run of commit 942e395 took 1053 s of wall time on 8 cores with six simulations at once, and 4810 s (1.34 h) of summed CPU time, against the 10800 s allowed (which keeps a 2-core machine within CI's limit) and the 9000 s aimed at. Every channel deck now starts its burst straight after calibration, 20 periods (0.83 us) sooner than before. The channel ran at about 33 s of CPU a simulated microsecond in that run (the zero deck 60 s a corner), against about 64 s in the earlier runs, so most of the drop from the earlier sums is the machine's. Had every part run at the earlier rate, the run would have taken about 9300 s. Clean-clone runs of this and the earlier design, whose bursts came 20 periods later, gave:
+The clean-clone CI run of commit 942e395 took 1053 s of wall time on 8 cores with six simulations at once, and 4810 s (1.34 h) of summed CPU time, against the 10800 s allowed (which keeps a 2-core machine within CI's limit) and the 9000 s aimed at. Every channel deck now starts its burst straight after calibration, 20 periods (0.83 us) sooner than before. The channel ran at about 33 s of CPU a simulated microsecond in that run (the zero deck 60 s a corner), against about 64 s in the earlier runs, so most of the drop from the earlier sums is the machine's. Had every part run at the earlier rate, the run would have taken about 9300 s. A second clean-clone run, of commit e650454 (docs and plots changed only), gave the same figures in 1310 s of wall time and 6040 s of CPU time, so the sum still moves by a quarter from one run to the next. Clean-clone runs of this and the earlier design, whose bursts came 20 periods later, gave:
 
 | Commit | Simulations at once | Wall time | Summed CPU time |
 |---|---|---|---|
@@ -89,6 +89,7 @@ The clean-clone CI run of commit 942e395 took 1053 s of wall time on 8 cores wit
 | 6a81d60 | 4 | 3434 s | 12296 s (3.42 h) |
 | 65ece51 | 6 | 2961 s | 12899 s (3.58 h) |
 | 942e395 | 6 | 1053 s | 4810 s (1.34 h) |
+| e650454 | 6 | 1310 s | 6040 s (1.68 h) |
 
 Fewer simulations at once did not lower the sum, which moves with the machine's load, and `.ci/run` keeps two cores free where there are more than four. The model bench runs one transistor pair of the tone and three block decks at each corner (112 to 122 s of wall time a corner in the run of 942e395), the inl bench ten runs of its threshold deck and the model (about 33 s each), and the flow about 270 s. The channel's benches use the KLU solver and device bypass, steps of up to 5 ns, and clock, reset and start edges from the bench's sources through 75 ohm (doc/design_notes.rst, "Run time over its aim"). The core's benches use the same options, and its hold deck steps up to 100 ps. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
 
