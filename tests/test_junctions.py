@@ -12,12 +12,43 @@ import junctions  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
+# known voltages of the small netlist, one row a time point: time, in, vdd, well, bot, gate
+NODES = ["time", "v(in)", "v(vdd)", "v(xcore.well)", "v(xcore.bot)", "v(xcore.gate)"]
+POINTS = [
+    [0.0, 0.5, 1.8, 1.8, 0.1, 1.8],
+    [1e-9, 0.5, 1.8, 1.8, -0.3, 0.0],
+    [2e-9, -0.2, 1.8, 1.3, 0.0, 1.85],
+    [3e-9, 0.5, 1.8, 1.9, 0.1, 0.0],
+]
 
-def folder(tmp_path, raw="junctions.raw"):
+
+def rawfile(points=POINTS):
+    """An ngspice ASCII rawfile of the given points."""
+    lines = ["Title: stress", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(NODES)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(NODES)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    return "\n".join(lines) + "\n\n"
+
+
+# the source of X0 pulled further under its bulk than its drain ever goes
+SOURCE_WORSE = rawfile([POINTS[0], POINTS[1], [2e-9, -0.4] + POINTS[2][2:], POINTS[3]])
+
+# one value of the second point unreadable
+GARBLED = rawfile().replace("-3.000000000000000e-01", "-3.00000O000000000e-01")
+
+# the last point cut off after its time
+SHORT = rawfile().split("\t5.000000000000000e-01\n\t1.800000000000000e+00\n\t1.900000000000000e+00")[0]
+
+
+def folder(tmp_path, raw=None, plot=True):
     shutil.copy(os.path.join(CASES, "junctions_cells.spice"), tmp_path / "cells.spice")
     shutil.copy(os.path.join(CASES, "junctions_run.sp"), tmp_path / "run.sp")
-    if raw:
-        shutil.copy(os.path.join(CASES, raw), tmp_path / "stress.raw")
+    if plot:
+        (tmp_path / "stress.raw").write_text(raw or rawfile())
     return tmp_path
 
 
@@ -52,7 +83,7 @@ def test_known_answers(tmp_path):
 
 
 def test_worst_terminal_either_way(tmp_path):
-    result = junctions.run(folder(tmp_path, "junctions_source_worse.raw"), "tt", "0.1")
+    result = junctions.run(folder(tmp_path, SOURCE_WORSE), "tt", "0.1")
     assert result["kinds"]["nmos"]["mv"] == pytest.approx(400.0)
     assert result["kinds"]["nmos"]["where"].startswith("X0 source in")
     assert result["rails"]["below_vss"]["where"] == "in"
@@ -65,9 +96,9 @@ def test_report_prints_figures(tmp_path):
     assert "below_vss_mv = 300.0" in text
 
 
-@pytest.mark.parametrize("raw", ["junctions_garbled.raw", "junctions_short.raw", None])
-def test_bad_or_missing_plot_fails(tmp_path, raw):
-    folder(tmp_path, raw)
+@pytest.mark.parametrize("raw, plot", [(GARBLED, True), (SHORT, True), (None, False)])
+def test_bad_or_missing_plot_fails(tmp_path, raw, plot):
+    folder(tmp_path, raw, plot)
     assert junctions.main([str(tmp_path)]) == 1
     assert not (tmp_path / "junctions.json").exists()
 
