@@ -49,31 +49,4 @@ xn0 bp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * vref decoupling, 4 pF, so the MSB step's charge does not come through the pin
 xdec vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=5 m=5
 
-* estimated wire loads until drawn
-* The top plate's 8 fF holds the array's own top-plate wiring and the route to the core's
-* plate port, so the cdac carries the whole wire share of the top-plate parasitic.
-cwtop top vss 8f
-cwb8 b8 vss 2f
-cwb7 b7 vss 2f
-cwb6 b6 vss 2f
-cwb5 b5 vss 3f
-cwb4 b4 vss 2f
-cwb3 b3 vss 2f
-cwb2 b2 vss 2f
-cwb1 b1 vss 2f
-cwb0 b0 vss 2f
-cwbp8 bp8 vss 20f
-cwbp7 bp7 vss 10f
-cwbp6 bp6 vss 5f
-cwbp5 bp5 vss 3f
-cwbp4 bp4 vss 2f
-cwbp3 bp3 vss 2f
-cwbp2 bp2 vss 2f
-cwbp1 bp1 vss 2f
-cwbp0 bp0 vss 2f
-cwg8 g8 vss 5f
-cwg7 g7 vss 4f
-cwg6 g6 vss 3f
-cwref vref vss 10f
-
 .ends cdac
