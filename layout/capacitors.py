@@ -170,8 +170,15 @@ def draw(layout, plan=None):
     for column in range(columns):
         x = x_of(column) + 500
         canvas.box("met4", x - NECK // 2, y_of(0) + 500, x + NECK // 2, bar_y)
-    canvas.box("met4", x_of(0) + 500 - NECK // 2, bar_y - BAR // 2, x_of(columns - 1) + 500 + NECK // 2, bar_y + BAR // 2)
-    pad_y = y_of(rows) + 1440
+    canvas.box("met4", x_of(0) - 760, bar_y - BAR // 2, x_of(columns - 1) + 500 + NECK // 2, bar_y + BAR // 2)
+
+    # Each strap also couples to its neighbours' shields and lanes, which the two edge columns
+    # (both C8) miss on their outer side. A line over the outer edge of column 0's shields gives
+    # C8 that coupling back, about 1 fF in Magic's extraction. Column 31's lanes leave no room
+    # for one on the right.
+    canvas.box("met4", x_of(0) - 760, y_of(0) + 500, x_of(0) - 400, bar_y)
+
+    pad_y = y_of(rows) + 1700
     canvas.box("met4", centre - RISER // 2, bar_y, centre + RISER // 2, pad_y)
     canvas.box("met4", centre - 500, pad_y, centre + 500, pad_y + 600)
     canvas.label("met4", "top", centre, pad_y + 300)
