@@ -30,13 +30,13 @@ BUS = 800
 BUS_SPACE = 400
 CLEARANCE = 2000
 
-# Each unit has a met2 shield on its own bottom plate under the top-plate strap that crosses
-# the row gap above it. The strap's fringe then lands on the unit's own plate net, not on the
-# substrate or on other bits' lanes.
+# Each unit has met2 on its own bottom plate over the row gap above it and the column gap on
+# its right, running 200 nm under the neighbours' met3 but never under their met4. The top
+# plate's fringe then lands on bottom-plate nets, not on the substrate.
 SHIELD = PITCH_X // 2 - 70  # half width
 
 NECK = 400                  # top-plate strap between the units' met4 pads
-BAR = 400
+GATHER = 340
 RISER = 360
 
 
@@ -71,24 +71,31 @@ def placement():
     return plan
 
 
-def unit(canvas, x, y):
-    """One 1 x 1 um MIM with its capm corner at (x, y): via2 on the tab, met2 pad and shield."""
+def unit(canvas, x, y, shield_low=1000, fill=True, top=True):
+    """One 1 x 1 um MIM with its capm corner at (x, y): via2 on the tab, met2 pad and shields."""
     canvas.box("capm", x, y, x + 1000, y + 1000)
     canvas.box("met3", x - 140, y - 140, x + 1140, y + 1140)
     canvas.box("met3", x + 1140, y + 310, x + 1415, y + 690)
-    canvas.cuts("via3", x + 200, y + 200, x + 800, y + 800)
-    canvas.box("met4", x + 100, y + 100, x + 900, y + 900)
+    if top:
+        canvas.cuts("via3", x + 200, y + 200, x + 800, y + 800)
+        canvas.box("met4", x + 100, y + 100, x + 900, y + 900)
     canvas.box("via2", x + 1150, y + 400, x + 1350, y + 600)
     canvas.box("met2", x + 1110, y + 315, x + 1390, y + 685)
     canvas.box("met2", x + 1110, y + 685, x + 1390, y + 1200)
-    canvas.box("met2", x + 500 - SHIELD, y + 1200, x + 500 + SHIELD, y + 2300)
+    canvas.box("met2", x + 500 - SHIELD, y + shield_low, x + 500 + SHIELD, y + 2560)
+    if fill:
+        canvas.box("met2", x + 1110, y + 200, x + 2860, y + 860)
 
 
-def dummy(canvas, x, y):
-    """A unit with its top plate tied to its own bottom plate through a via3 on the tab."""
-    unit(canvas, x, y)
+def dummy(canvas, x, y, fill=True):
+    """A unit with its top plate tied to its own bottom plate by one met4 link to the tab.
+
+    The link takes the place of the met4 pad, so less vss met4 faces the active units.
+    """
+    unit(canvas, x, y, fill=fill, top=False)
+    canvas.box("via3", x + 600, y + 400, x + 800, y + 600)
     canvas.box("via3", x + 1150, y + 400, x + 1350, y + 600)
-    canvas.box("met4", x + 900, y + 335, x + 1415, y + 665)
+    canvas.box("met4", x + 535, y + 335, x + 1415, y + 665)
 
 
 def join(canvas, x, y, lane_x):
@@ -122,14 +129,16 @@ def draw(layout, plan=None):
     centre = (x_of(0) + x_of(columns - 1) + 1000) // 2
     assert 2 * centre == width
 
-    # units, the ring's dummies on vss
+    # units, the ring's dummies on vss. The top row's row-gap shields start higher to clear the
+    # shields under the top-plate wire, and the right dummy column has no fill so the cell keeps
+    # its width.
     for column in range(-1, columns + 1):
         for row in range(-1, rows + 1):
             x, y = x_of(column), y_of(row)
             if (column, row) in plan:
-                unit(canvas, x, y)
+                unit(canvas, x, y, 1200 if row == rows - 1 else 1000)
             else:
-                dummy(canvas, x, y)
+                dummy(canvas, x, y, column < columns)
 
     # lanes of each column, the nets with fewest units nearest the middle of the gap
     lanes = []
@@ -164,22 +173,27 @@ def draw(layout, plan=None):
         canvas.ports[net] = (centre, bus_y[net] + BUS // 2, "met2")
     canvas.bus_top = bus_top
 
-    # top plate: a strap down each column, a bar in the gap above the top row, and one riser
-    # between the top dummies to a pad at the top edge
-    bar_y = y_of(rows - 1) + (1000 + PITCH_Y) // 2
+    # top plate: a strap down each column to the top row, a wire along the top row's pads, and
+    # one riser between the top dummies to a pad at the top edge
+    gather_y = y_of(rows - 1) + 700
     for column in range(columns):
         x = x_of(column) + 500
-        canvas.box("met4", x - NECK // 2, y_of(0) + 500, x + NECK // 2, bar_y)
-    canvas.box("met4", x_of(0) - 760, bar_y - BAR // 2, x_of(columns - 1) + 500 + NECK // 2, bar_y + BAR // 2)
+        canvas.box("met4", x - NECK // 2, y_of(0) + 500, x + NECK // 2, y_of(rows - 1) + 500)
+    canvas.box("met4", x_of(0) - 760, gather_y, x_of(columns - 1) + 900, gather_y + GATHER)
+
+    # Where the wire crosses a column gap, met2 on the left unit's own plate lies under it. The
+    # shield stops 140 nm below the next column's row-gap shield.
+    for column in range(columns - 1):
+        x, y = x_of(column), y_of(rows - 1)
+        canvas.box("met2", x + 1110, y + 685, x + 2660, y + 1060)
 
     # Each strap also couples to its neighbours' shields and lanes, which the two edge columns
     # (both C8) miss on their outer side. A line over the outer edge of column 0's shields gives
-    # C8 that coupling back, about 1 fF in Magic's extraction. Column 31's lanes leave no room
-    # for one on the right.
-    canvas.box("met4", x_of(0) - 760, y_of(0) + 500, x_of(0) - 400, bar_y)
+    # C8 that coupling back. Column 31's lanes leave no room for one on the right.
+    canvas.box("met4", x_of(0) - 760, y_of(0) + 500, x_of(0) - 400, gather_y)
 
     pad_y = y_of(rows) + 1700
-    canvas.box("met4", centre - RISER // 2, bar_y, centre + RISER // 2, pad_y)
+    canvas.box("met4", centre - RISER // 2, gather_y, centre + RISER // 2, pad_y)
     canvas.box("met4", centre - 500, pad_y, centre + 500, pad_y + 600)
     canvas.label("met4", "top", centre, pad_y + 300)
     canvas.ports["top"] = (centre, pad_y + 300, "met4")
