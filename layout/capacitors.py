@@ -88,10 +88,7 @@ def unit(canvas, x, y, shield_low=1000, fill=True, top=True):
 
 
 def dummy(canvas, x, y, fill=True):
-    """A unit with its top plate tied to its own bottom plate by one met4 link to the tab.
-
-    The link takes the place of the met4 pad, so less vss met4 faces the active units.
-    """
+    """A unit with its top plate tied to its own bottom plate by one met4 link to the tab."""
     unit(canvas, x, y, fill=fill, top=False)
     canvas.box("via3", x + 600, y + 400, x + 800, y + 600)
     canvas.box("via3", x + 1150, y + 400, x + 1350, y + 600)
@@ -110,7 +107,8 @@ def draw(layout, plan=None):
     rows = max(row for _, row in plan) + 1
     canvas = Canvas(layout, "capacitors")
 
-    # buses from the bottom edge up: vss, ref, then the bits from the LSB
+    # Buses from the bottom edge up: vss, ref, then the bits from the LSB. Nothing in the array
+    # uses vss, but the bus stays because the drivers' vss reaches it.
     nets = sorted(set(plan.values()) | {"vss"}, key=lambda net: (net != "vss", net.startswith("bp"), weight(net)))
     bus_y = {net: index * (BUS + BUS_SPACE) for index, net in enumerate(nets)}
     bus_top = bus_y[nets[-1]] + BUS
@@ -129,7 +127,7 @@ def draw(layout, plan=None):
     centre = (x_of(0) + x_of(columns - 1) + 1000) // 2
     assert 2 * centre == width
 
-    # units, the ring's dummies on vss. The top row's row-gap shields start higher to clear the
+    # units and the ring of dummies. The top row's row-gap shields start higher to clear the
     # shields under the top-plate wire, and the right dummy column has no fill so the cell keeps
     # its width.
     for column in range(-1, columns + 1):
@@ -150,14 +148,19 @@ def draw(layout, plan=None):
             join(canvas, x_of(column), y_of(row), slots[plan[column, row]])
         lanes += [(net, lane_x, y_of(rows - 1)) for net, lane_x in slots.items()]
 
-    # vss lanes beside the side dummies, and met2 along the top and bottom dummy rows
+    # Each dummy takes the bit of the active unit it faces, so an edge unit sees a switching
+    # plate beyond its edge as an inner unit does. Dummies above and below a column join the end
+    # unit's plate in met2 across the row gap, and the side columns and corners reach bp8 by
+    # their own lanes.
+    for column in range(columns):
+        x = x_of(column) + 1110
+        for row in (0, rows):
+            canvas.box("met2", x, y_of(row), x + 280, y_of(row) + 300)
     for column in (-1, columns):
         lane_x = x_of(column) + MIDDLE
-        lanes.append(("vss", lane_x, y_of(rows)))
+        lanes.append(("bp8", lane_x, y_of(rows)))
         for row in range(-1, rows + 1):
             join(canvas, x_of(column), y_of(row), lane_x)
-    for row in (-1, rows):
-        canvas.box("met2", x_of(-1) + 1110, y_of(row) + 315, x_of(columns) + MIDDLE + LANE // 2, y_of(row) + 685)
 
     # every lane from the top row's tab down to its bus
     for net, lane_x, top in lanes:
@@ -179,18 +182,13 @@ def draw(layout, plan=None):
     for column in range(columns):
         x = x_of(column) + 500
         canvas.box("met4", x - NECK // 2, y_of(0) + 500, x + NECK // 2, y_of(rows - 1) + 500)
-    canvas.box("met4", x_of(0) - 760, gather_y, x_of(columns - 1) + 900, gather_y + GATHER)
+    canvas.box("met4", x_of(0) + 100, gather_y, x_of(columns - 1) + 900, gather_y + GATHER)
 
     # Where the wire crosses a column gap, met2 on the left unit's own plate lies under it. The
     # shield stops 140 nm below the next column's row-gap shield.
     for column in range(columns - 1):
         x, y = x_of(column), y_of(rows - 1)
         canvas.box("met2", x + 1110, y + 685, x + 2660, y + 1060)
-
-    # Each strap also couples to its neighbours' shields and lanes, which the two edge columns
-    # (both C8) miss on their outer side. A line over the outer edge of column 0's shields gives
-    # C8 that coupling back. Column 31's lanes leave no room for one on the right.
-    canvas.box("met4", x_of(0) - 760, y_of(0) + 500, x_of(0) - 400, gather_y)
 
     pad_y = y_of(rows) + 1700
     canvas.box("met4", centre - RISER // 2, gather_y, centre + RISER // 2, pad_y)
