@@ -59,14 +59,14 @@ RUN ?= build/signoff/tsusyncsampler
 plots:
 	python3 doc/plots.py $(RUN)
 
-# drawn core
-layout: build/layout/core.gds
+# drawn core and array
+layout: build/layout/core.gds build/layout/cdac.gds
 
-build/layout/core.gds: $(wildcard layout/*.py)
+build/layout/%.gds: layout/%.py $(wildcard layout/*.py)
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/core.py $@
+	$(PYTHON_EXE) $< $@
 
-doc/core_layout.png: build/layout/core.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 # every block bench of every block configuration, at the corners in CORNERS

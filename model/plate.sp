@@ -23,11 +23,22 @@ Vcommonp commonplatep 0 dc 0.5 ac 1
 Vcommonn commonplaten 0 dc 0.5 ac -1
 Xcommon vrefcm vcm 0 commonplatep commonplaten vdd 0 cmgen
 
-* cdac against a bare array of the same 512 units, bits low
+* cdac with bits low, against one bare unit on vref. Capacitance to a bottom plate steps with
+* its bit as the units do, so AC probes move every bottom plate with the top plate and only
+* what stays put is counted, less the one unit on vref that belongs to the array.
 Varray arrayplate 0 dc 0.5 ac 1
 Xarray arrayplate 0 0 0 0 0 0 0 0 0 vref vdd 0 cdac
+Vprobe8 xarray.bp8 0 dc {vref} ac 1
+Vprobe7 xarray.bp7 0 dc {vref} ac 1
+Vprobe6 xarray.bp6 0 dc {vref} ac 1
+Vprobe5 xarray.bp5 0 dc {vref} ac 1
+Vprobe4 xarray.bp4 0 dc {vref} ac 1
+Vprobe3 xarray.bp3 0 dc {vref} ac 1
+Vprobe2 xarray.bp2 0 dc {vref} ac 1
+Vprobe1 xarray.bp1 0 dc {vref} ac 1
+Vprobe0 xarray.bp0 0 dc {vref} ac 1
 Vbare bareplate 0 dc 0.5 ac 1
-Xbare bareplate vref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=512 m=512
+Xbare bareplate vref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1
 
 .control
 set num_threads=1
