@@ -36,7 +36,7 @@ CLEARANCE = 2000
 SHIELD = PITCH_X // 2 - 70  # half width
 
 NECK = 400                  # top-plate strap between the units' met4 pads
-GATHER = 340
+GATHER = 300
 RISER = 360
 
 
