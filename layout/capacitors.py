@@ -87,12 +87,12 @@ def unit(canvas, x, y, shield_low=1000, fill=True, top=True):
         canvas.box("met2", x + 1110, y + 200, x + 2860, y + 860)
 
 
-def dummy(canvas, x, y, fill=True):
+def dummy(canvas, x, y, fill=True, start=535):
     """A unit with its top plate tied to its own bottom plate by one met4 link to the tab."""
     unit(canvas, x, y, fill=fill, top=False)
     canvas.box("via3", x + 600, y + 400, x + 800, y + 600)
     canvas.box("via3", x + 1150, y + 400, x + 1350, y + 600)
-    canvas.box("met4", x + 535, y + 335, x + 1415, y + 665)
+    canvas.box("met4", x + start, y + 335, x + 1415, y + 665)
 
 
 def join(canvas, x, y, lane_x):
@@ -126,17 +126,31 @@ def draw(layout, plan=None):
 
     centre = (x_of(0) + x_of(columns - 1) + 1000) // 2
     assert 2 * centre == width
+    half = rows // 2
 
     # units and the ring of dummies. The top row's row-gap shields start higher to clear the
     # shields under the top-plate wire, and the right dummy column has no fill so the cell keeps
     # its width.
+    riser_right = centre + RISER // 2
     for column in range(-1, columns + 1):
         for row in range(-1, rows + 1):
             x, y = x_of(column), y_of(row)
             if (column, row) in plan:
                 unit(canvas, x, y, 1200 if row == rows - 1 else 1000)
-            else:
-                dummy(canvas, x, y, column < columns)
+                continue
+
+            # Links of the top and bottom dummies reach back over the column gap to 300 nm from
+            # the next link, so the straps' ends see bit metal where Magic would see substrate.
+            start = 535
+            if row in (-1, rows) and column >= 0:
+                start = 1715 - PITCH_X
+                if row == rows and x + start < riser_right + 300 < x + 535:
+                    start = riser_right + 300 - x
+            dummy(canvas, x, y, column < columns, start)
+
+            # side dummies carry their link up and down the column, 300 nm short of the next
+            if column in (-1, columns):
+                canvas.box("met4", x + 535, y - 600, x + 1415, y + PITCH_Y - 900)
 
     # lanes of each column, the nets with fewest units nearest the middle of the gap
     lanes = []
@@ -150,17 +164,36 @@ def draw(layout, plan=None):
 
     # Each dummy takes the bit of the active unit it faces, so an edge unit sees a switching
     # plate beyond its edge as an inner unit does. Dummies above and below a column join the end
-    # unit's plate in met2 across the row gap, and the side columns and corners reach bp8 by
-    # their own lanes.
+    # unit's plate in met2 across the row gap.
     for column in range(columns):
         x = x_of(column) + 1110
         for row in (0, rows):
             canvas.box("met2", x, y_of(row), x + 280, y_of(row) + 300)
+
+    # The side dummies' met4 takes the fringe of the outer straps, and the bit it lands on moves
+    # C8's ratio. With all of them on bp8 we measured C8 0.37 LSB over, and shared in binary
+    # proportion 0.23 LSB short, so each side puts two dummies on bp7, two on bp6 and the rest on
+    # bp8. The left column's lanes sit in the gap beside it. The right column has no gap inside
+    # the cell, so its lanes run under its own plates and its bp8 dummies join column 31's fill.
     for column in (-1, columns):
-        lane_x = x_of(column) + MIDDLE
-        lanes.append(("bp8", lane_x, y_of(rows)))
-        for row in range(-1, rows + 1):
-            join(canvas, x_of(column), y_of(row), lane_x)
+        x = x_of(column)
+        side = dict.fromkeys(range(-1, rows + 1), "bp8")
+        for distance, net in ((2, "bp7"), (4, "bp6")):
+            side[half - 1 - distance] = side[half + distance] = net
+
+        order = sorted(set(side.values()), key=lambda net: (list(side.values()).count(net), weight(net)))
+        if column < 0:
+            slots = {net: x + SLOTS[slot] for net, slot in zip(order, SLOT_ORDER)}
+        else:
+            order.remove("bp8")
+            slots = {net: x + MIDDLE - index * LANE_PITCH for index, net in enumerate(order)}
+        lanes += [(net, lane_x, y_of(rows)) for net, lane_x in slots.items()]
+
+        for row, net in side.items():
+            if net in slots:
+                join(canvas, x, y_of(row), slots[net])
+            else:
+                canvas.box("met2", x - 100, y_of(row) + 315, x + 1390, y_of(row) + 685)
 
     # every lane from the top row's tab down to its bus
     for net, lane_x, top in lanes:
