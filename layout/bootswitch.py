@@ -1,6 +1,6 @@
 # Bootstrapped sampling switch (design/bootswitch.spice) for the core's script.
 
-from devices import Canvas, Mim, Mos, tap
+from devices import Canvas, Mim, Mos, centre, middle, strap, tap
 
 WIDTH = 23400
 HEIGHT = 16000
@@ -20,21 +20,6 @@ IN = 900            # input bar on met2
 PLATE_PADS = (2000, 3070, 4130, 5200)   # contact rows on the switch's plate strips
 CHARGE_VDD = 8300   # recharge device's vdd strips
 RING_STRAP = 9565   # top side of the boost well's guard ring
-
-
-def centre(box):
-    return (box.left + box.right) // 2
-
-
-def middle(box):
-    return (box.bottom + box.top) // 2
-
-
-def strap(canvas, strip, low, high):
-    """met1 along a S/D strip, contacted over the diffusion."""
-    canvas.cuts("mcon", strip.left, strip.bottom + 100, strip.right, strip.top - 100)
-    x = centre(strip)
-    canvas.box("met1", x - 115, min(low, strip.bottom + 40), x + 115, max(high, strip.top - 40))
 
 
 def plate_pad(canvas, x, y):
@@ -153,13 +138,13 @@ def draw(layout, labels=False):
     for mos in (invn, slown, laten, hold, discharge):
         source = mos.sources[0]
         c.box("li", source.left, ground.top, source.right, source.bottom)
-    strap(c, discharge.sources[0], 300, discharge.sources[0].top - 60)
+    strap(c, discharge.sources[0], 300, discharge.sources[0].top - 60, 115)
 
     # p sources to the n tap
     for mos in (slow, latep, invp, release):
         source = mos.sources[0]
         c.box("li", source.left, source.top, source.right, supply.bottom)
-    strap(c, invp.sources[0], invp.sources[0].bottom + 50, HEIGHT - 300)
+    strap(c, invp.sources[0], invp.sources[0].bottom + 50, HEIGHT - 300, 115)
 
     # track inverter
     x = stub(c, invn.gate_pads[0], 900)
@@ -231,10 +216,10 @@ def draw(layout, labels=False):
     # discharge and cascode, joined on mid below the row
     c.via(14565, middle(discharge.gate_pads[0]), "li", "met2")
     vertical(c, 14565, middle(discharge.gate_pads[0]), TRACKB)
-    strap(c, discharge.drains[0], 1250, discharge.drains[0].top - 60)
+    strap(c, discharge.drains[0], 1250, discharge.drains[0].top - 60, 115)
     for strip in cascode.sources:
-        strap(c, strip, 1250, strip.top - 60)
-    strap(c, cascode.drains[0], 1660, cascode.drains[0].top - 60)
+        strap(c, strip, 1250, strip.top - 60, 115)
+    strap(c, cascode.drains[0], 1660, cascode.drains[0].top - 60, 115)
     c.box("met1", centre(discharge.drains[0]) - 115, 1250, centre(cascode.sources[1]) + 115, 1480)
     for pad in cascode.gate_pads:
         c.via(centre(pad), middle(pad), "li", "met1")
@@ -260,7 +245,7 @@ def draw(layout, labels=False):
     c.via(19645, y, "li", "met2")
     vertical(c, 19645, y, GATE)
     for strip in switch.sources:
-        strap(c, strip, IN - 130, strip.top - 60)
+        strap(c, strip, IN - 130, strip.top - 60, 115)
         c.via(centre(strip), IN, "met1", "met2")
 
     # plate strips on met2

@@ -42,6 +42,21 @@ def nm(value):
     return int(round(value * 1000))
 
 
+def centre(box):
+    return (box.left + box.right) // 2
+
+
+def middle(box):
+    return (box.bottom + box.top) // 2
+
+
+def strap(canvas, strip, low, high, half):
+    """met1 along a S/D strip, contacted over the diffusion, 2 x half wide."""
+    canvas.cuts("mcon", strip.left, strip.bottom + 100, strip.right, strip.top - 100)
+    x = centre(strip)
+    canvas.box("met1", x - half, min(low, strip.bottom + 40), x + half, max(high, strip.top - 40))
+
+
 class Canvas:
     """A cell and its layout, with boxes given in nm."""
 

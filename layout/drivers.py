@@ -9,7 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import Canvas, Mim, Mos, tap
+from devices import Canvas, Mim, Mos, centre, middle, strap, tap
 
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
@@ -79,21 +79,6 @@ def kit_cell(layout, name):
     cell = layout.create_cell(name)
     cell.copy_tree(kit_library().cell(name))
     return cell
-
-
-def centre(box):
-    return (box.left + box.right) // 2
-
-
-def middle(box):
-    return (box.bottom + box.top) // 2
-
-
-def strap(canvas, strip, low, high):
-    """met1 over a S/D strip, contacted along the diffusion, wide enough for via1."""
-    canvas.cuts("mcon", strip.left, strip.bottom + 100, strip.right, strip.top - 100)
-    x = centre(strip)
-    canvas.box("met1", x - 130, min(low, strip.bottom + 40), x + 130, max(high, strip.top - 40))
 
 
 def gate_bar(canvas, mos, left=None):
@@ -166,13 +151,13 @@ def draw(layout, labels=False):
 
         # sources: pull-ups to the vref rail, pull-downs to the vss tap
         for strip in up.sources:
-            strap(c, strip, strip.bottom + 40, RAIL)
+            strap(c, strip, strip.bottom + 40, RAIL, 130)
         for strip in down.sources:
             c.box("li", strip.left, ROW, strip.right, strip.bottom)
 
         # drains onto a met2 bus, then up to the port as a met3 stub
         for strip in up.drains:
-            strap(c, strip, strip.bottom + 40, strip.top - 40)
+            strap(c, strip, strip.bottom + 40, strip.top - 40, 130)
         if fingers > 1:
             left, right = centre(up.drains[0]), centre(up.drains[-1])
             stub = (left + right) // 2
