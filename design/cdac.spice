@@ -23,13 +23,14 @@ xbuf6 b6 vss vss vddd vddd g6 sky130_fd_sc_hd__buf_2
 * channel resistance is about 26 kohm um at ss -40 C. The tone's current flows through
 * them while tracking, so their R x C adds to the input time constant. One micron for
 * each unit cap gives about 0.09 ns on every bit at cap high. Widths halve with the bit,
-* in 8 um fingers. Each buffer above drives 32 um of gate per drive unit, as the
-* channel's buf_1 does for bit 5.
-xp8 bp8 g8 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp7 bp7 g7 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp6 bp6 g6 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp5 bp5 b5 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp4 bp4 b4 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* in 32 um fingers down to bit 5 and one finger each below. Each buffer above drives
+* 32 um of gate per drive unit, as the channel's buf_1 does for bit 5. Junctions are
+* per finger, with shared strips averaged over their fingers.
+xp8 bp8 g8 vref vref sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 m=8 ad=4.64 as=5.8 pd=32.29 ps=40.37
+xp7 bp7 g7 vref vref sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 m=4 ad=4.64 as=6.96 pd=32.29 ps=48.44
+xp6 bp6 g6 vref vref sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 m=2 ad=4.64 as=9.28 pd=32.29 ps=64.58
+xp5 bp5 b5 vref vref sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xp4 bp4 b4 vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp3 bp3 b3 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp2 bp2 b2 vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp1 bp1 b1 vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

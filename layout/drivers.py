@@ -15,35 +15,40 @@ KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 
 WIDTH = 83400
-HEIGHT = 43600
 
-# decoupling: four caps in a band along the bottom, the fifth beside the drivers
+# decoupling: four caps in a band along the bottom, the fifth beside the pull-ups
 CAP = 20000
 CAP_PITCH = 21000
 CAP_Y = 200
 SHEET_TOP = CAP_Y + CAP + 140
-# The fifth cap keeps its own plate 1.46 um above the band's sheet, since Magic wants 1.34 um
-# between a capm and any met3 edge that does not surround it. The plate is widened to the left
-# for a column of vss via2.
-FIFTH = (63200, 21800)
-FIFTH_PLATE_LEFT = 62300
 
-# rows, hung from the top edge so that the stubs stay short
-ROW = 28000                  # VGND rail of the std cells and the vss tap
+# rows, from just above the band's sheet
+ROW = SHEET_TOP + 660        # VGND rail of the std cells and the vss tap
 N_ROW = ROW + 600            # pull-down diffusion bottoms
 TRACK_7 = ROW + 3450
 TRACK_6 = ROW + 3950
 WELL = ROW + 4200            # vref well, 1.27 um clear of the buffers' well
 P_ROW = ROW + 4800           # pull-up diffusion bottoms
+P_WIDTH = 32000              # widest pull-up finger
 GATE_BAR = P_ROW - 355
-BUS = P_ROW + 7200           # bottom-plate buses on met2, where the stubs start
-N_TAP = P_ROW + 8400
+BUS = P_ROW + P_WIDTH - 800  # bottom-plate buses on met2, where the stubs start
+N_TAP = P_ROW + P_WIDTH + 400
 RAIL = N_TAP + 145           # vref rail on met1
 WELL_TOP = N_TAP + 500
+WELL_RIGHT = 34000
+# Columns of n tap run down the well beside xp8 and after xp0, so that no pull-up diffusion is
+# 15 um or more from a tap, as the latch-up rule wants.
+WELL_TAPS = (7600, 33500)
+HEIGHT = N_TAP + 2400
+
+# The fifth cap hangs from the top edge, so its top plate meets the vref rail's met4. Its plate
+# is widened to the left for a column of vss via2.
+FIFTH = (63200, HEIGHT - 21800)
+FIFTH_PLATE_LEFT = 62300
 
 # bit, w, fingers and x of each pull-up
-PULL_UPS = [(8, 8, 32, 1600), (7, 8, 16, 23570), (6, 8, 8, 35300), (5, 8, 4, 41910), (4, 8, 2, 45960),
-            (3, 8, 1, 48730), (2, 4, 1, 50730), (1, 2, 1, 52730), (0, 1, 1, 54730)]
+PULL_UPS = [(8, 32, 8, 1600), (7, 32, 4, 15000), (6, 32, 2, 19050), (5, 32, 1, 21820), (4, 16, 1, 23950),
+            (3, 8, 1, 26080), (2, 4, 1, 28080), (1, 2, 1, 30080), (0, 1, 1, 32080)]
 # bit, w and fingers of each pull-down, placed 200 nm right of its pull-up (xn8 left of the buffers)
 PULL_DOWNS = {8: (2, 2), 7: (2, 1), 6: (1, 1), 5: (0.5, 1), 4: (0.42, 1), 3: (0.42, 1), 2: (0.42, 1),
               1: (0.42, 1), 0: (0.42, 1)}
@@ -81,13 +86,14 @@ def kit_cell(layout, name):
     return cell
 
 
-def gate_bar(canvas, mos, left=None):
-    """All gate pads of a device onto one met1 bar, which may start further left."""
+def gate_bar(canvas, mos, left=None, right=None):
+    """All gate pads of a device onto one met1 bar, which may reach further out."""
     y = middle(mos.gate_pads[0])
     for pad in mos.gate_pads:
         canvas.box("mcon", pad.left, y - 85, pad.right, y + 85)
     x1 = mos.gate_pads[0].left - 60 if left is None else left
-    canvas.box("met1", x1, y - 145, mos.gate_pads[-1].right + 60, y + 145)
+    x2 = mos.gate_pads[-1].right + 60 if right is None else right
+    canvas.box("met1", x1, y - 145, x2, y + 145)
     return y
 
 
@@ -118,7 +124,7 @@ def draw(layout, labels=False):
 
     # vss: rail and substrate taps, bottom plates through the cap gaps
     c.box("met1", 1000, ROW - 240, 63000, ROW + 240)
-    for x1, x2 in ((1300, 3300), (14600, 56500)):
+    for x1, x2 in ((1300, 3300), (14600, WELL_RIGHT)):
         strip = tap(c, x1, ROW - 145, (x2 - x1) / 1000, "p")
         c.cuts("mcon", strip.left + 100, strip.bottom, strip.right - 100, strip.top)
     for x, top in zip(VSS_X, (ROW + 240, RAIL + 1300)):
@@ -129,9 +135,12 @@ def draw(layout, labels=False):
     c.cuts("via2", x - 100, fifth.capm.bottom + 400, x + 100, fifth.capm.top - 400)
 
     # vref: well, tap rail and the pin's riser on the left edge
-    c.box("nwell", 1300, WELL, 56000, WELL_TOP)
-    rail = tap(c, 1500, N_TAP, 54.3, "n")
+    c.box("nwell", 1300, WELL, WELL_RIGHT, WELL_TOP)
+    rail = tap(c, 1500, N_TAP, (WELL_RIGHT - 1700) / 1000, "n")
     c.cuts("mcon", rail.left + 100, rail.bottom, rail.right - 100, rail.top)
+    for x in WELL_TAPS:
+        column = tap(c, x, P_ROW, (N_TAP - P_ROW) / 1000, "n", vertical=True)
+        c.box("li", column.left, column.top - 100, column.right, rail.top)
     c.box("met1", 0, RAIL - 295, TOP_PLATE_X + 300, RAIL + 295)
     c.box("met2", VREF_X - 500, 0, VREF_X + 500, RAIL + 295)
     c.via(VREF_X, RAIL, "met1", "met2", columns=3, rows=2)
@@ -178,7 +187,9 @@ def draw(layout, labels=False):
         ports[f"bp{bit}"] = (stub, HEIGHT, "met3")
 
         # gates: pull-down pads up to the pull-up's bar
-        bar = gate_bar(c, up, left=x - 200 if bit == 7 else None)
+        # The bar of xp8 runs on to the right, since g8 rises from buf_8 beyond the device.
+        g8 = BUFFERS[0][1] + PINS[BUFFERS[0][0]][1][0]
+        bar = gate_bar(c, up, left=x - 200 if bit == 7 else None, right=g8 + 160 if bit == 8 else None)
         pads = [down.gate_pads[0], down.gate_pads[-1]]
         low = middle(pads[0])
         for pad in down.gate_pads:
