@@ -775,11 +775,59 @@ Top-plate parasitic
         - Input pair back at 1 x 0.35 um units, once the zero-code error was traced to the solver's tolerance (it had been grown to 3 x 0.5 um meanwhile, 34.7 to 37.4 fF)
         - 28.1 / 29.1 (ss_hot); 28.9 at ss_cold, 27.3 at ff_hot
         - ``signoff run signoff/core.toml --only drawn,spec``
+      * - 5
+        - The array drawn (below, under the drawn array): column straps joined by a bar in the gap above the top row, vss dummies. Its wiring replaces the 8 fF estimate
+        - 39.4 / 40.4 (ss_hot)
+        - ``signoff sim signoff/core.toml plate_load --corner tt,ss_hot``
+      * - 6
+        - Straps gathered over the top row's own pads, met2 shields on the units' own plates under every row and column gap, dummies tied by a met4 link in place of a pad
+        - 31.5 / 32.5 (ss_hot)
+        - ``signoff sim signoff/core.toml plate_load``, four corners
+      * - 7
+        - Each dummy tied to the bottom plate of the unit it faces in place of vss, and the tuned line beside column 0 removed
+        - 26.1 / 27.0 (ss_hot)
+        - as attempt 6
+      * - 8
+        - Gathering wire moved to the middle rows, narrowed, or on met5 (the array's own extraction, top to fixed nets 5.60 to about 8 fF); only the narrowing, worth 7 aF, was kept
+        - 26.1 / 27.0 (ss_hot)
+        - the array's own extraction
+      * - 9
+        - Longer met4 links on the top and bottom dummies, and met4 segments down the side dummy columns, whose dummies go to bp8, bp7 and bp6
+        - 23.3 / 24.2 (ss_hot); 24.1 at ss_cold, 22.5 at ff_hot
+        - ``signoff sim signoff/core.toml plate_load --corner tt,ss_cold,ss_hot,ff_hot --out build/run/plate5 -j 2``, commit 90a4e47 of the array
 
-   Attempt 4 brings back attempt 3's figure: 17.4 fF of extracted core, 2.8 fF of cmgen and the cdac's 8 fF wire estimate at tt. The core's share is mostly the main switch: about 10 fF of its drain and gate overlap, which its Ron sets (12 um instead of 16 um gave 125 ohm at ss_hot against the 110 ohm limit), and its plate strips. What is left would need the top-plate route estimate replaced by a drawn array, or a smaller switch paired with a stronger boost, which the device-voltage rule does not allow. The gain from this parasitic is about +2.8 % on the cap-low array; the amplitude rows and the mismatch crossing hold with it, and the row stays open in signoff/pending with its best figure, 29.1 fF.
+   Attempt 4 brings back attempt 3's figure: 17.4 fF of extracted core, 2.8 fF of cmgen and the cdac's 8 fF wire estimate at tt. The core's share is mostly the main switch: about 10 fF of its drain and gate overlap, which its Ron sets (12 um instead of 16 um gave 125 ohm at ss_hot against the 110 ohm limit), and its plate strips. What is left would need the top-plate route estimate replaced by a drawn array, or a smaller switch paired with a stronger boost, which the device-voltage rule does not allow. The gain from this parasitic was about +2.8 % on the cap-low array; the amplitude rows and the mismatch crossing held with it, and the row stood open in signoff/pending with its best figure, 29.1 fF.
+
+   Attempts 5 to 9 are the drawn array's, and attempt 9 meets the row at every corner: 17.4 fF of extracted core, 2.8 fF of cmgen (its 2 fF wire estimate included) and 3.1 fF of array at tt, 24.2 fF at ss_hot. From attempt 5 on the bench counts only what does not step with a bit (below, under the drawn array).
 
 Usable input range
    The corrected code saturates when the raw code reaches 0 or 1023, so an input on the side of the raw offset d (in LSB) saturates at (511 - abs(d)) LSB divided by the gain (1 + Cp/C_array). From the block figures (a raw offset of about 26 LSB at three sigma, comparator_offset at tt, and Cp of 29 fF on the 1.018 pF cap-low array) we first estimated the worst side at about 0.74 V differential. The model has since measured it (``python3 model/sweeps.py range`` on the parameters of the CI run of commit 06e0ba6, with raw offsets of 0, -19 and +11 LSB, the CI mismatch run's extremes): the narrowest range is -747.7 to +760.5 mV at ff_hot, and the datasheet states +/-0.74 V.
+
+Drawn array
+-----------
+
+The array of one side is drawn by layout/cdac.py (run by ``make layout``): the 512 units and their dummy ring in layout/capacitors.py, and the driver row with the vref decoupling in layout/drivers.py. One cell serves both sides. signoff/cdac.toml checks it alone (DRC, LVS, extraction and the ratio row), and signoff/tsusyncsampler.toml and signoff/core.toml simulate its extracted netlist (capacitance only) in every channel bench and in the plate's load.
+
+Units of 1 x 1 um checked first
+   Magic has been reported to extract 1 x 1 um MIM capacitors with a floating top plate, so a 2 x 2 array of units on two bottom nets in a ring of twelve dummies went through DRC, LVS and extraction before the whole array was drawn (a scratch configuration, not kept). The four units extracted as ``sky130_fd_pr__cap_mim_m3_1 l=1 w=1`` between top and their bottom nets, and the dummies as shorted devices, which LVS drops. The unit needed no change.
+
+Ratios on the extracted array
+   Every unit has the same plate, via and strap shapes at a pitch of 2.8 x 2.5 um, and each capacitor's units lie in common centroid about the array's centre (C8 to C5 in whole columns mirrored about the centre line, C4 to C2 in the two centre columns by row distance, C1, C0 and the reference unit point-symmetric at the centre). The extraction adds about 0.29 fF of top-to-own-plate coupling to every unit, which steps with the unit, so it scales the array rather than changing a ratio. The two outer columns (both C8) first lacked the coupling that a neighbour column gives, which left C8 at -0.18 LSB, and a line of top metal beside column 0 made it up. Once the side dummies carried switching bottom plates (attempt 9 above) that line was removed. In ``signoff run signoff/cdac.toml`` (commit 9bb0bc6) the worst capacitor is 0.065 to 0.107 LSB from its weight over the four corners, ff_hot the worst, against 0.25 LSB.
+
+Top-plate parasitic of the drawn array
+   The plate_load bench compared the cdac with a bare array of 512 units, which counted the top plate's coupling to the bits' own plates as parasitic: 134 fF on the first drawing. That coupling steps with its bit just as the unit does, so it changes no gain. The bench now drives every bottom plate with the top plate through AC probes and subtracts one bare unit for the reference unit on vref. What it counts is the capacitance to the substrate, vss, vref and the bit inputs, which stays put during a conversion and so adds to Cp. model/plate.sp counts the same way, and tests/test_plate.py runs both decks on stand-in cells with known capacitors. The attempts are in the table under the drawn core. Magic charges a met4 edge to the substrate whenever no other met4 lies within 8 um beside it, whatever lies beneath (sidehalo 8 in the kit's Magic technology), so the top plate's edges were the cost: the bar above the top row (7.3 fF), the outer straps, and the edge units beside vss dummies. Gathering over the top row's own pads, shielding the gaps with the units' own plates, tying every dummy to the plate of the unit it faces, and giving the outer straps switching met4 beside them (longer dummy links in the top and bottom rows, met4 segments down the side columns) took the array's share from 19.3 to 3.1 fF. The side dummies' bits (bp8, with bp7 at two rows and bp6 at two rows on each side) were chosen from the extraction so that C8's outer columns see what its inner ones see. A split of the side dummies in binary proportion left C8 at -0.23 LSB.
+
+Driver row
+   The pull-ups are lvt fingers of 32 um (8 for C8, 4 for C7, 2 for C6, one each below, down to 1 um for C0) in one n-well on vref, with n-tap columns down the well because Magic wants every pull-up diffusion within 15 um of an n tap. Each bit's pull-down sits beside its pull-up, with the kit's buf_8, buf_4 and buf_2 and a tap cell on vddd at the left end. Four of the five 20 x 20 um decoupling capacitors take a band along the bottom and the fifth hangs beside the drivers, so the row is 83.4 x 60.6 um and the whole cdac 95.46 x 121.6 um. The drivers' wiring adds 44 fF to bp8 (35 fF of it to vref, from the alternating straps along the fingers) and a few fF to each other bottom plate, and the array's own bottom-plate wiring about 550 fF to bp8, most of it to the neighbouring bits' plates.
+
+Simulation cost
+   The extractor writes one transistor per gate finger and one capacitor per unit. With the first driver row, in 8 um fingers, the extracted arrays held 114 transistors a side against 21 instances in the schematic, and the zero deck at tt took 71 s of CPU time against 56 s with the schematic arrays (ngspice alone on the same run folder, nothing else running). Merging the pull-up fingers into one instance a bit gave 60 s, and 512 separate units with no wiring gave the schematic's time, so the fingers were the cost. The first clean-clone CI run with the drawn arrays (commit 9bb0bc6) summed 10497 s of CPU time, against 10800 s allowed, with the mismatch bench at 237 s a sample. The pull-ups were then redrawn in 32 um fingers, which leaves 68 transistors a side, and the same zero deck took 64 s against 85 s with 8 um fingers (``signoff sim signoff/tsusyncsampler.toml zero --corner tt``, run one after the other on a quiet machine), with the same codes. The schematic's pull-up lines follow the drawing, with each shared strip's junction split between its two fingers.
+
+Extracted unit
+   Each extracted unit carries about 0.29 fF of coupling to its own bottom plate on top of the kit's model (2.94 fF a unit at tt against 2.645 fF), so the array is 1.51 pF a side at tt and 1.92 pF at cap high. Part of it is the met4 pad and strap over the unit's own plate: Magic keeps capm on a plane of its own (cap1 in the kit's sky130A.tech), so it does not see the capm between them as a shield. The larger array lengthens the input time constant, and the core's held amplitude at ss_hot went from -1.74 to -1.96 % against its 2 % row. That margin is thin, and the extraction probably errs towards the loss.
+
+Planted fault
+   tests/faults/top_along_msb.patch adds a second top-plate strap in the gap beside every C8 column, over that column's lane and plate fill, as a designer might to lower the strap's resistance. DRC and LVS pass, and the ratio row reads 0.76 to 1.24 LSB over the four corners (``signoff sim signoff/cdac.toml array`` on the patched layout). A single such strap beside column 0 moved the row only from 0.107 to 0.143 LSB, which the row does not catch.
 
 Crossed corners
 ---------------

@@ -72,11 +72,11 @@ The tests, as CI runs them (build from source, the layout included, the project'
 
     bash .ci/run
 
-`make model` runs the model's tone in Icarus and in Verilator and checks that both give the same codes, `make logic` runs the sequencer's testbench, reset test and missing-clock test, and `make flow` takes the sequencer through the sky130hd OpenROAD flow into build/flow. `make sweeps` runs the model bench at the four corners and then the model's usable input range and the blind band of the detuned flag, and `make plots RUN=build/signoff/tsusyncsampler` draws the datasheet's plots from the runs of one `signoff run`. `make layout` writes the drawn core to build/layout/core.gds from layout/core.py, and `make doc/core_layout.png` draws its picture. `make blocks` runs the block benches under bench/blocks/ at the four corners, and `make blocks CORNERS=ss_cold` at one. `make crossed` runs each block's shortest bench at eight crossings of the supply, temperature, process and passive ranges, and `make crossed-channel` the channel's mismatch bench at ss, 1.6 V, res and cap low, ten samples at -40 and 105 C. `make stress` checks every junction and net of the extracted core at the switch's stress corners. These sweeps are not part of CI, and their results are recorded in doc/design_notes.rst.
+`make model` runs the model's tone in Icarus and in Verilator and checks that both give the same codes, `make logic` runs the sequencer's testbench, reset test and missing-clock test, and `make flow` takes the sequencer through the sky130hd OpenROAD flow into build/flow. `make sweeps` runs the model bench at the four corners and then the model's usable input range and the blind band of the detuned flag, and `make plots RUN=build/signoff/tsusyncsampler` draws the datasheet's plots from the runs of one `signoff run`. `make layout` writes the drawn core and array to build/layout/core.gds and cdac.gds from layout/core.py and layout/cdac.py, and `make doc/core_layout.png` and `make doc/cdac_layout.png` draw their pictures (layout/picture.py, which made the two committed ones). `make blocks` runs the block benches under bench/blocks/ at the four corners, and `make blocks CORNERS=ss_cold` at one. `make crossed` runs each block's shortest bench at eight crossings of the supply, temperature, process and passive ranges, and `make crossed-channel` the channel's mismatch bench at ss, 1.6 V, res and cap low, ten samples at -40 and 105 C. `make stress` checks every junction and net of the extracted core at the switch's stress corners. These sweeps are not part of CI, and their results are recorded in doc/design_notes.rst.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow, which runs the benches over corners and mismatch, checks the drawn core's DRC (KLayout and Magic) and LVS (Netgen), extracts it, and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons, and CI prints that list. Besides signoff the project needs ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (its sky130hd platform), KLayout's Python module (`klayout.db`, taken from `PYTHON_EXE`, or installed from PyPI by CI where that has none), GNU make, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`. doc/plots.py also needs matplotlib, which CI does not use.
+The project needs `signoff`, the sign-off command of this design flow, which runs the benches over corners and mismatch, checks the drawn core's and array's DRC (KLayout and Magic) and LVS (Netgen), extracts them, and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the specification that are not built yet, stand in signoff/pending with their reasons, and CI prints that list. Besides signoff the project needs ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (its sky130hd platform), KLayout's Python module (`klayout.db`, taken from `PYTHON_EXE`, or installed from PyPI by CI where that has none), GNU make, Python 3 with pytest, and the sky130A kit under `PDK_ROOT`. doc/plots.py also needs matplotlib, which CI does not use.
 
 ## Run time
 
@@ -98,12 +98,12 @@ Fewer simulations at once did not lower the sum, which moves with the machine's 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, channel.spice on top |
-| layout/ | the drawn core: core.py, with the switch, the comparator and the devices in modules of their own |
+| layout/ | the drawn core (core.py, with the switch, the comparator and the devices in modules of their own) and the drawn array (cdac.py, with its units and its driver row in modules of their own), and picture.py for their PNGs |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
 | model/ | channel_model.sv (the real-number model), its testbenches, the block decks that give its parameters (extract.py runs them), and the sweeps of input range and blind band |
 | tb/ | the sequencer's self-checking testbench around the model, the reset test and the missing-clock test |
 | flow/ | the sequencer's sky130hd OpenROAD configuration, constraints and script |
-| bench/ | channel benches and their figures (frames.py), the model, inl, array, logic and flow benches, the core's benches and its stress check under core/, block benches under blocks/ |
-| signoff/ | the locked limits, the channel's and the core's configurations, the pending list |
+| bench/ | channel benches and their figures (frames.py), the model, inl, logic and flow benches, the array's ratio bench (array.py), the core's benches and its stress check under core/, block benches under blocks/ |
+| signoff/ | the locked limits, the channel's, the core's and the array's configurations, the pending list |
 | tests/ | tests of the benches' own measurements, with their cases; planted faults under faults/ |
-| doc/ | datasheet and its plots (plots.py), design review table, design notes, picture of the drawn core |
+| doc/ | datasheet and its plots (plots.py), design review table, design notes, pictures of the drawn core and array |
