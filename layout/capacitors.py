@@ -107,9 +107,8 @@ def draw(layout, plan=None):
     rows = max(row for _, row in plan) + 1
     canvas = Canvas(layout, "capacitors")
 
-    # Buses from the bottom edge up: vss, ref, then the bits from the LSB. Nothing in the array
-    # uses vss, but the bus stays because the drivers' vss reaches it.
-    nets = sorted(set(plan.values()) | {"vss"}, key=lambda net: (net != "vss", net.startswith("bp"), weight(net)))
+    # buses from the bottom edge up: ref, then the bits from the LSB
+    nets = sorted(set(plan.values()), key=lambda net: (net.startswith("bp"), weight(net)))
     bus_y = {net: index * (BUS + BUS_SPACE) for index, net in enumerate(nets)}
     bus_top = bus_y[nets[-1]] + BUS
 

@@ -15,9 +15,8 @@ from devices import Canvas
 GAP = 1000          # driver row's top edge to the array's bottom edge
 JUMPER = 400        # met3 from each stub up to its bus, as wide as the stubs
 
-# array bus, driver stub
-JUMPERS = [(f"bp{bit}", f"bp{bit}") for bit in range(9)] + [("ref", "ref"), ("vss", "vss_top")]
-PORTS = ["top"] + [f"b{bit}" for bit in range(8, -1, -1)] + ["vref", "vddd", "vss"]
+BUSES = [f"bp{bit}" for bit in range(9)] + ["ref"]
+PINS = [f"b{bit}" for bit in range(8, -1, -1)] + ["vref", "vddd", "vss"]
 
 
 def main(path):
@@ -34,17 +33,19 @@ def main(path):
     cdac.place(row, row_x, 0)
     cdac.place(array, 0, array_y)
 
-    # bottom plates, ref and the dummies' vss: straight up from each stub to its bus
-    for bus, stub in JUMPERS:
-        x, y, _ = row.ports[stub]
+    # bottom plates and ref: straight up from each stub to its bus
+    for bus in BUSES:
+        x, y, _ = row.ports[bus]
         bus_y = array_y + array.ports[bus][1]
         cdac.wire("met3", [(row_x + x, y), (row_x + x, bus_y)], JUMPER)
         cdac.via(row_x + x, bus_y, "met2", "met3")
 
-    for name in PORTS:
-        canvas, x0, y0 = (array, 0, array_y) if name == "top" else (row, row_x, 0)
-        x, y, layer = canvas.ports[name]
-        cdac.label(layer, name, x0 + x, y0 + y + (150 if y == 0 else -150 if name != "top" else 0))
+    # ports: the top plate's pad, and the row's pins 150 nm in from its bottom edge
+    x, y, layer = array.ports["top"]
+    cdac.label(layer, "top", x, array_y + y)
+    for name in PINS:
+        x, y, layer = row.ports[name]
+        cdac.label(layer, name, row_x + x, y + 150)
 
     layout.write(path)
 

@@ -67,7 +67,6 @@ VDDD_X = 9350
 VSS_X = (20700, 62700)       # in cap gaps, with via2 into the bottom plates
 REF_X = 57800
 TOP_PLATE_X = 59700
-VSS_TOP_X = 60700            # 1.4 um clear of the fifth cap's plate
 
 
 @functools.lru_cache(maxsize=None)
@@ -244,24 +243,17 @@ def draw(layout, labels=False):
     c.via(TOP_PLATE_X, RAIL, "met1", "met4", columns=2, rows=2)
     c.box("met4", TOP_PLATE_X - 300, RAIL - 500, fifth.top.left + 400, RAIL + 500)
 
-    # vss stub, off the fifth cap's vss riser and 1.2 um clear of its bottom plate
-    y = RAIL + 1000
-    c.box("met2", VSS_TOP_X - 300, y - 300, VSS_X[1] + 300, y + 300)
-    c.cuts("via2", VSS_TOP_X - 100, y - 100, VSS_TOP_X + 100, y + 100)
-    c.box("met3", VSS_TOP_X - 200, y - 165, VSS_TOP_X + 200, HEIGHT)
-    ports["vss_top"] = (VSS_TOP_X, HEIGHT, "met3")
-
     ports["vref"] = (VREF_X, 0, "met2")
     ports["vddd"] = (VDDD_X, 0, "met2")
     ports["vss"] = (VSS_X[0], 0, "met2")
-    order = [f"bp{bit}" for bit in range(8, -1, -1)] + ["ref", "vss_top"]
+    order = [f"bp{bit}" for bit in range(8, -1, -1)] + ["ref"]
     order += [f"b{bit}" for bit in range(8, -1, -1)] + ["vref", "vddd", "vss"]
     c.ports = {name: ports[name] for name in order}
 
-    # The stubs ref and vss_top only hand vref and vss to the array, so they carry no label.
+    # The ref stub only hands vref to the array, so it carries no label.
     if labels:
         for name, (x, y, layer) in c.ports.items():
-            if name not in ("ref", "vss_top"):
+            if name != "ref":
                 c.label(layer, name, x, 150 if y == 0 else y - 150)
     return c
 
