@@ -16,7 +16,7 @@ tsusyncsampler is the response analyzer with which an SoC tests its own active-R
     start, rst_n --> sequencer (SystemVerilog) <---------------------------------+
                      --> code[10:0], valid, q, cal, flag, busy
 
-Constant-VGS bootstrapped NMOS switches track the input for eight periods and open on the eighth rising edge of clk0 (I) or clk90 (Q). The charge is held on a top-plate-sampled binary array of cap_mim_m3_1, 512 units of 1 x 1 um (1.36 pF a side at typical), and converted with monotonic switching against the 0.8 V reference. Full scale is +/-0.8 V differential and one LSB is 1.5625 mV. The comparator is a clocked lvt PMOS preamplifier into a StrongARM latch, because the plates' common mode falls from 0.5 V towards 0.1 V during a conversion. The channel has no feedback amplifier and no self-biased block: the comparator is dynamic, the common mode comes from a resistive divider, and the switches are driven from the clocks. So no stability or start-up row applies.
+Constant-VGS bootstrapped NMOS switches track the input for eight periods and open on the eighth rising edge of clk0 (I) or clk90 (Q). The charge is held on a top-plate-sampled binary array of cap_mim_m3_1, 512 units of 1 x 1 um (1.36 pF a side at typical by the kit's model of the units, 1.51 pF as extracted with the array's wiring), and converted with monotonic switching against the 0.8 V reference. Full scale is +/-0.8 V differential and one LSB is 1.5625 mV. The comparator is a clocked lvt PMOS preamplifier into a StrongARM latch, because the plates' common mode falls from 0.5 V towards 0.1 V during a conversion. The channel has no feedback amplifier and no self-biased block: the comparator is dynamic, the common mode comes from a resistive divider, and the switches are driven from the clocks. So no stability or start-up row applies.
 
 Pins
 ----
@@ -94,7 +94,7 @@ Each sampling clock must run through the whole frame. If clk90 is missing, the s
 Results
 -------
 
-Every figure below comes from the CI run of commit 942e395 (``bash .ci/run`` on a clean clone, which runs ``signoff run`` on signoff/tsusyncsampler.toml and signoff/core.toml). Channel figures are transistor simulations of the whole channel in ngspice, with the drawn core simulated from its extracted netlist (capacitance only) and the arrays, cmgen and clkgate from their schematics with estimated wire loads. signoff's own table of figures (spec/values.csv) labels these runs "schematic", although the netlist in each run folder holds the extracted core. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, res and cap high), ss_hot (ss, 1.6 V, 105 C, high) and ff_hot (ff, 1.95 V, 105 C, low).
+Every figure below comes from the CI run of commit ba2336c (``bash .ci/run`` on a clean clone, which runs ``signoff run`` on signoff/cdac.toml, signoff/core.toml and signoff/tsusyncsampler.toml). Channel figures are transistor simulations of the whole channel in ngspice, with the drawn core and both drawn arrays simulated from their extracted netlists (capacitance only) and cmgen and clkgate from their schematics with estimated wire loads. signoff's own table of figures (spec/values.csv) labels these runs "schematic", because cmgen and clkgate are, although the netlist in each run folder holds the extracted core and arrays. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, res and cap high), ss_hot (ss, 1.6 V, 105 C, high) and ff_hot (ff, 1.95 V, 105 C, low).
 
 .. list-table::
    :header-rows: 1
@@ -109,67 +109,67 @@ Every figure below comes from the CI run of commit 942e395 (``bash .ci/run`` on 
      - Source
    * - Amplitude of a 0.4 V-peak 24 MHz tone from I and Q, worst of two pairs
      - +/-4 % (2 % stretch)
-     - +0.92 %
-     - -0.32 %
-     - -0.24 %
-     - +1.84 %
-     - channel, extracted core
+     - +0.17 %
+     - -0.58 %
+     - -1.01 %
+     - +1.07 %
+     - channel, extracted core and arrays
    * - Conversion finished after the sampling edge, worst of four
      - 500 ns
      - 437.4 ns
      - 437.0 ns
      - 437.0 ns
      - 437.5 ns
-     - channel, extracted core
+     - channel, extracted core and arrays
    * - Flag on the settled tone, second pair
      - 0
      - 0
      - 0
      - 0
      - 0
-     - channel, extracted core
+     - channel, extracted core and arrays
    * - Flag on a 0.4 V tone at 24.3 MHz, second pair's I
      - 1
      - 1
      - 1
      - 1
      - 1
-     - channel, extracted core
+     - channel, extracted core and arrays
    * - Residual code of 0 V after calibration
      - +/-1 LSB
      - 0
      - 0
      - 0
      - 0
-     - channel, extracted core
+     - channel, extracted core and arrays
    * - Raw offset before calibration
      - none
      - 0
      - 0
      - 0
      - 0
-     - channel, extracted core
+     - channel, extracted core and arrays
    * - Average power at 100 kS/s (vdd and vrefcm)
      - 80 uW
      - 12.3 uW
      -
      -
      -
-     - channel, extracted core
+     - channel, extracted core and arrays
    * - Model amplitude less transistor amplitude, in % of 0.4 V
      - +/-2 %
-     - -0.04 %
-     - -0.20 %
-     - +0.14 %
-     - -0.05 %
+     - -0.37 %
+     - -0.39 %
+     - +0.15 %
+     - -0.38 %
      - model against channel
    * - Held tone on the plates at an I and a Q edge, core alone
      - +/-2 %
-     - -1.13 %
-     - -1.73 %
-     - -1.74 %
-     - -0.93 %
-     - extracted core
+     - -1.26 %
+     - -1.94 %
+     - -1.96 %
+     - -1.01 %
+     - extracted core and array
    * - Decision of one LSB on floating plates, core alone
      - 12 ns
      - 2.68 ns
@@ -177,22 +177,22 @@ Every figure below comes from the CI run of commit 942e395 (``bash .ci/run`` on 
      - 4.44 ns
      - 1.73 ns
      - extracted core
-   * - Top-plate parasitic a side (core, cmgen, cdac wiring)
+   * - Top-plate parasitic a side (core, cmgen, array)
      - 25 fF
-     - 28.1 fF
-     - 28.9 fF
-     - 29.1 fF
-     - 27.3 fF
-     - extracted core, schematics
-   * - Binary capacitors against their weights
-     - 0.5 LSB
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - cdac schematic
+     - 23.3 fF
+     - 24.1 fF
+     - 24.2 fF
+     - 22.5 fF
+     - extracted core and array, cmgen schematic
+   * - Each capacitor of the array against its weight
+     - 0.25 LSB
+     - 0.083 LSB
+     - 0.065 LSB
+     - 0.065 LSB
+     - 0.107 LSB
+     - extracted array
 
-Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high, at -40 C and at 105 C (twenty runs of the channel), and the linearity with ten samples of the comparator and both arrays at tt:
+Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high, at -40 C and at 105 C (twenty runs of the channel), and the linearity with ten samples of the comparator and both extracted arrays at tt, every unit drawing its own mismatch:
 
 .. list-table::
    :header-rows: 1
@@ -203,35 +203,35 @@ Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high
      - Source
    * - Residual code of 0 V
      - +/-1 LSB
-     - 0 to +1
-     - channel, extracted core
+     - -1 to +1
+     - channel, extracted core and arrays
    * - Code of +0.6 V against ideal
      - +/-4 %
-     - +1.04 to +2.08 %
-     - channel, extracted core
+     - +0.78 to +1.56 %
+     - channel, extracted core and arrays
    * - Code of -0.6 V against ideal
      - +/-4 %
-     - +1.30 to +2.08 %
-     - channel, extracted core
+     - +0.78 to +1.56 %
+     - channel, extracted core and arrays
    * - Raw offset
      - none
      - -14 to +9 LSB
-     - channel, extracted core
+     - channel, extracted core and arrays
    * - Spread of the comparator's threshold over the ten decisions of a conversion
      - none (0.5 LSB aimed at)
-     - 0.06 to 1.01 LSB, over 0.5 LSB in four samples
-     - extracted core with both arrays
+     - 0.03 to 1.45 LSB, over 0.5 LSB in six samples
+     - extracted core with both extracted arrays
    * - INL from code density, end-point fit
      - 1 LSB (stretch)
-     - 0.10 to 1.08 LSB, over 1 LSB in one sample
+     - 0.32 to 1.46 LSB, over 1 LSB in one sample
      - model with each decision's threshold and both arrays of the sample
    * - Worst DNL
      - none
-     - -0.94 to +1.04 LSB (staircase of 1/16 LSB)
+     - -0.94 to +1.55 LSB (staircase of 1/16 LSB)
      - the same
    * - Missing codes
      - none
-     - one in one sample (sample 5), none in the other nine
+     - three in one sample (sample 3), none in the other nine
      - the same
 
 The logic has its own benches. The self-checking testbench around the model, the Icarus reset test and the test with clk90 held low report no failure. The sequencer, routed with the sky130hd OpenROAD flow, has 2.43 ns of setup slack at the slow corner (ss, 1.6 V, -40 C) and 0.10 ns of hold slack at the fast one (ff, 1.95 V, -40 C), with a 5 % derate on both, and no routing or antenna violation.
@@ -242,14 +242,14 @@ The plots in this datasheet, except the layout's, are drawn by doc/plots.py (``m
 
 .. image:: held_plates.png
 
-The gain of about +2 % at every corner is the top-plate parasitic's: each DAC step is vref times its capacitor over the array plus Cp, so codes grow by Cp over the array (2.0 % at tt, 2.7 % on the cap-low array at ff_hot). The tracking loss of the input network takes 1.0 to 1.7 % off the held tone. Both move with the cap corner, in opposite directions.
+The gain of about +1.5 to +2 % is the top-plate parasitic's: each DAC step is vref times its capacitor over the array plus Cp, so codes grow by Cp over the array (1.5 % at tt, 1.9 % on the cap-low array at ff_hot). The tracking loss of the input network takes 1.0 to 2.0 % off the held tone. Both move with the cap corner, in opposite directions.
 
 Linearity
 ---------
 
 Monotonic switching lowers the plates' common mode at every decision: 0.5 V at the first, 0.3 V at the second, 0.2 V at the third, 0.15 V at the fourth and about 0.11 V at the last. The comparator's threshold follows its input common mode, and the calibration removes only its value at the start of a conversion. What is left is the spread of the threshold over the ten decisions, which widens or narrows the codes at each bit's carries, and removes codes where it passes about one LSB. We trace it to the latch's own offset, which reaches the input through a preamplifier gain that falls as the common mode drops. The input pair's offset itself does not move.
 
-The inl bench measures the threshold of the extracted comparator at 0.5, 0.3, 0.2 and 0.1 V by bisection (model/thresholds.sp), with both arrays on the plates and the comparator and arrays drawing one mismatch sample, and reads every capacitor of both arrays in the same run. Each decision's threshold is interpolated at its own common mode, and the model then converts a staircase of 1/16 LSB steps with those thresholds and capacitors, without noise. Ten samples at tt in the CI run of commit 942e395 gave:
+The inl bench measures the threshold of the extracted comparator at 0.5, 0.3, 0.2 and 0.1 V by bisection (model/thresholds.sp), with both arrays on the plates and the comparator and arrays drawing one mismatch sample, and reads every capacitor of both arrays in the same run. Each decision's threshold is interpolated at its own common mode, and the model then converts a staircase of 1/16 LSB steps with those thresholds and capacitors, without noise. Every unit of the extracted arrays draws its own mismatch. Ten samples at tt in the CI run of commit ba2336c gave:
 
 .. list-table::
    :header-rows: 1
@@ -261,67 +261,67 @@ The inl bench measures the threshold of the extracted comparator at 0.5, 0.3, 0.
      - Worst DNL (LSB)
      - Missing codes
    * - 1
-     - -9.55, -9.53, -9.46, -9.25
-     - 0.18
-     - 0.19
-     - +0.21
+     - +2.48, +2.50, +2.53, +2.55
+     - 0.04
+     - 0.34
+     - +0.15
      - 0
    * - 2
-     - +8.89, +8.82, +8.65, +8.35
-     - 0.33
-     - 0.38
-     - +0.40
+     - +15.76, +15.69, +15.62, +15.46
+     - 0.19
+     - 0.44
+     - +0.34
      - 0
    * - 3
-     - -11.97, -11.95, -11.97, -12.04
-     - 0.06
-     - 0.10
-     - +0.08
-     - 0
+     - -4.71, -5.11, -5.74, -7.07
+     - 1.45
+     - 1.46
+     - +1.55
+     - 3
    * - 4
-     - +3.26, +3.52, +3.92, +4.79
-     - 0.93
+     - -5.02, -5.14, -5.21, -5.42
+     - 0.24
+     - 0.32
+     - -0.30
+     - 0
+   * - 5
+     - -1.19, -0.89, -0.53, +0.29
+     - 0.90
      - 0.96
      - -0.94
      - 0
-   * - 5
-     - -1.66, -2.01, -2.41, -3.32
-     - 1.01
-     - 1.08
-     - +1.04
-     - 1
    * - 6
-     - +13.65, +13.54, +13.37, +12.93
-     - 0.44
-     - 0.45
-     - -0.49
+     - -12.68, -12.89, -13.24, -13.96
+     - 0.79
+     - 0.83
+     - +0.85
      - 0
    * - 7
-     - +15.53, +15.64, +15.76, +16.11
-     - 0.35
-     - 0.39
-     - +0.40
+     - -2.28, -2.26, -2.24, -2.26
+     - 0.03
+     - 0.40
+     - +0.21
      - 0
    * - 8
-     - -14.86, -15.07, -15.24, -15.59
-     - 0.44
-     - 0.45
-     - -0.49
-     - 0
-   * - 9
-     - +2.79, +3.00, +3.26, +3.80
+     - -7.21, -7.04, -6.78, -6.20
      - 0.61
-     - 0.64
-     - +0.72
-     - 0
-   * - 10
-     - +11.39, +11.60, +11.86, +12.30
-     - 0.56
-     - 0.57
+     - 0.60
      - -0.68
      - 0
+   * - 9
+     - +3.81, +4.16, +4.51, +5.29
+     - 0.90
+     - 0.89
+     - +0.97
+     - 0
+   * - 10
+     - -17.28, -17.50, -17.75, -18.39
+     - 0.67
+     - 0.68
+     - +0.85
+     - 0
 
-INL is against the line through the end points, and DNL and missing codes leave out the two end codes. Sample 5 misses code -2, at mid-scale, where the first decision's threshold meets those of the later ones. The effect on the tone's amplitude is small: near mid-scale one of I and Q barely moves sqrt(I^2 + Q^2), and an error of one LSB at the second decision's carries (+/-256 LSB) is 0.4 % of that code. Without mismatch the spread is 0.01 to 0.03 LSB at the four corners (model bench).
+INL is against the line through the end points, and DNL and missing codes leave out the two end codes. Sample 3, whose threshold spreads by 1.45 LSB over the ten decisions, misses three codes, where the first decisions' thresholds meet those of the later ones. The effect on the tone's amplitude is small: near mid-scale one of I and Q barely moves sqrt(I^2 + Q^2), and an error of one LSB at the second decision's carries (+/-256 LSB) is 0.4 % of that code. Without mismatch the spread is 0.01 to 0.03 LSB at the four corners (model bench).
 
 Timing and power
 ----------------
@@ -360,7 +360,7 @@ Timing and power
    * - Average power, one burst every 80 us (100 kS/s), tt
      - 12.3 uW from vdd and vrefcm, 11.4 uW of it idle (the divider's 9 uW, and clkgate's input buffers on the free-running clocks)
 
-The power figure counts vdd and vrefcm. It leaves out vref (the array's switching charge) and vddd (the logic interface). The idle power stays as long as the clocks run. The drawn core is 61.4 x 31.2 um (1916 um^2). The routed sequencer is 6656 um^2 of cells (929 instances) at 42 % utilisation in the flow's core (commit 3c5f70e). The arrays, cmgen and clkgate are not drawn yet, so the IP has no total area.
+The power figure counts vdd and vrefcm. It leaves out vref (the array's switching charge) and vddd (the logic interface). The idle power stays as long as the clocks run. The drawn core is 61.4 x 31.2 um (1916 um^2), and each drawn array 95.46 x 120.4 um (11493 um^2, two in the channel). The routed sequencer is 6656 um^2 of cells (929 instances) at 42 % utilisation in the flow's core (commit 3c5f70e). cmgen and clkgate are not drawn yet, so the IP has no total area.
 
 Usable input range
 ------------------
@@ -438,7 +438,7 @@ model/channel_model.sv is a real-number SystemVerilog model of the channel with 
      - the same run
    * - PARASITIC_P_FF, PARASITIC_N_FF
      - top-plate parasitic of each side
-     - AC of the extracted core, cmgen and the cdac's wiring (model/plate.sp)
+     - AC of the extracted core and array and of cmgen, counting what does not step with a bit (model/plate.sp)
    * - OFFSET_MV
      - plate difference at which the comparator flips, with the plates at 0.5 V
      - bisection on the extracted comparator with both arrays (model/thresholds.sp)
@@ -452,7 +452,7 @@ model/channel_model.sv is a real-number SystemVerilog model of the channel with 
      - each capacitor of both arrays and the dummies
      - AC probe on each bottom plate, in the same run (model/thresholds.sp)
 
-The model bench runs these decks at each corner, runs the model on the tone, and runs one I/Q pair of the same tone on transistors. At each corner of the CI run of commit 942e395 it gave:
+The model bench runs these decks at each corner, runs the model on the tone, and runs one I/Q pair of the same tone on transistors. At each corner of the CI run of commit ba2336c it gave:
 
 .. list-table::
    :header-rows: 1
@@ -466,50 +466,54 @@ The model bench runs these decks at each corner, runs the model on the tone, and
      - I, Q (transistors)
      - Agreement
    * - tt
-     - 1.048
-     - 0.93
-     - 28.14
+     - 1.103
+     - 0.90
+     - 23.26
      - -0.25, -0.23, -0.25, -0.23
-     - 125, 226
-     - 127, 225
-     - -0.04 %
+     - 121, 225
+     - 123, 225
+     - -0.37 %
    * - ss_cold
-     - 1.246
-     - 1.32
-     - 28.93
+     - 1.321
+     - 1.30
+     - 24.05
      - -0.10, -0.12, -0.10, -0.12
-     - 130, 219
-     - 131, 219
-     - -0.20 %
+     - 126, 220
+     - 128, 220
+     - -0.39 %
    * - ss_hot
-     - 1.262
-     - 1.23
-     - 29.06
+     - 1.339
+     - 1.21
+     - 24.18
      - -0.25, -0.23, -0.25, -0.28
-     - 127, 222
-     - 128, 221
-     - +0.14 %
+     - 123, 222
+     - 124, 221
+     - +0.15 %
    * - ff_hot
-     - 0.869
-     - 0.81
-     - 27.27
+     - 0.907
+     - 0.76
+     - 22.39
      - -0.49, -0.51, -0.49, -0.51
-     - 128, 227
-     - 130, 226
-     - -0.05 %
+     - 124, 226
+     - 126, 226
+     - -0.38 %
 
-The capacitors are the kit's nominal values at each corner (2.645 fF a unit at tt), with no ratio error. The model leaves out charge injection, kickback, droop and the DAC's settling, which the transistor benches hold within their budgets. Its I codes come 1 to 2 LSB below the transistors', a phase difference of about half a degree. The INL plot below is the model's, with the thresholds and both arrays of mismatch sample 1.
+The capacitors are those of the extracted array at each corner, its wiring included (2.99 fF a unit at tt against the kit's 2.645 fF, 0.065 to 0.107 LSB from the binary weights). The model leaves out charge injection, kickback, droop and the DAC's settling, which the transistor benches hold within their budgets. Its I codes come 1 to 2 LSB below the transistors', a phase difference of about half a degree. The INL plot below is the model's, with the thresholds and both arrays of mismatch sample 1.
 
 .. image:: transfer_inl.png
 
 Rows not met
 ------------
 
-The top-plate parasitic is 27.3 to 29.1 fF a side against 25 fF (plate_parasitic of signoff/core.toml, pending after four recorded attempts, best figure 29.1 fF at ss_hot). Of that, 17 to 18 fF are the extracted core's, mostly the main switch, whose width is set by its Ron, and 10 fF are the wire estimates of the cdac (8 fF) and cmgen (2 fF), which are not drawn. The parasitic sets the gain of about +2 %. Every channel row is met with it, and so is the mismatch bench at the crossing of ss, 1.6 V with res and cap low, outside CI: +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB in twenty samples. The stretch aim of 2 uW for clkgate's idle power reads 2.60 uW at tt, because its input buffers see the free-running clocks. The stretch row of 1 LSB of INL reads 1.08 LSB in one of ten samples, and the spread of the comparator's threshold over a conversion passes the 0.5 LSB aimed at in four (see Linearity), after three recorded attempts on the comparator. A larger lvt latch pair, which met 0.5 LSB on the schematic, needs a latch row of its own in the drawn core.
+Every row of the specification is met at every corner on the extracted core and arrays, and so is the top-plate parasitic's limit of 25 fF. The stretch aim of 2 uW for clkgate's idle power reads 2.60 uW at tt, because its input buffers see the free-running clocks. The stretch row of 1 LSB of INL reads 1.46 LSB in one of ten samples, and the spread of the comparator's threshold over a conversion passes the 0.5 LSB aimed at in six (see Linearity), after three recorded attempts on the comparator. A larger lvt latch pair, which met 0.5 LSB on the schematic, needs a latch row of its own in the drawn core.
 
 Layout
 ------
 
 .. image:: core_layout.png
 
-The drawn core holds both bootstrapped switches, mirrored about the comparator's axis, and the comparator with its lvt input pair in common centroid. It measures 61.4 x 31.2 um (1916 um^2) and passes KLayout's and Magic's DRC and Netgen's LVS. Each switch's boost well is ringed by a p+ tap on vss, which collects what its junctions inject into the substrate before it reaches the held plate. No junction of the extracted core passes 282 mV forward, and no net goes more than 143 mV below vss, over a whole sampling cycle at ss_cold, ff_hot and ss at 1.95 V, -40 C with 0.1 or 0.9 V at the inputs (``make stress`` at commit 9f02125). Every channel figure above is simulated on its extracted netlist (capacitance only). The arrays, cmgen and clkgate are not drawn and are simulated from their schematics with estimated wire loads.
+The drawn core holds both bootstrapped switches, mirrored about the comparator's axis, and the comparator with its lvt input pair in common centroid. It measures 61.4 x 31.2 um (1916 um^2) and passes KLayout's and Magic's DRC and Netgen's LVS. Each switch's boost well is ringed by a p+ tap on vss, which collects what its junctions inject into the substrate before it reaches the held plate. No junction of the extracted core passes 282 mV forward, and no net goes more than 143 mV below vss, over a whole sampling cycle at ss_cold, ff_hot and ss at 1.95 V, -40 C with 0.1 or 0.9 V at the inputs (``make stress`` at commit 9f02125). Every channel figure above is simulated on its extracted netlist (capacitance only).
+
+.. image:: cdac_layout.png
+
+The array of one side is one cell, used twice: 512 units of 1 x 1 um cap_mim_m3_1 in 32 columns of 16, a ring of 100 dummy units, and below them the driver row and the vref decoupling. Each capacitor's units are placed in common centroid about the array's centre (C8 to C5 in whole columns mirrored about the centre line, C4 to C0 and the reference unit in the two centre columns, point-symmetric). The top plate runs down each column over the units' own plates and gathers over the top row, and every bit's lanes run the full height of the array to its own bus, so each bit has the same length of bottom-plate wiring to the drivers. Each dummy is tied to a bottom plate, those above and below a column to that column's and the side ones mostly to C8's. The cell measures 95.46 x 120.4 um (11493 um^2) and passes KLayout's and Magic's DRC and Netgen's LVS. Its extracted capacitors are 0.065 to 0.107 LSB from their weights at the four corners (against 0.25 LSB), and its top plate has 3.1 fF to nets that do not step with a bit, which the top-plate parasitic above includes. cmgen and clkgate are not drawn and are simulated from their schematics with estimated wire loads.

@@ -329,6 +329,9 @@ Attempt 2 on the drawn core
 Figures with the switch's new recharge device
    The wider recharge device of the switch (see "Junctions and rails in the extracted core") came in after these runs. It changes the extracted core's device list, and with it the mismatch draw of every comparator device, so the samples of the CI run of commit 942e395 (``bash .ci/run`` on a clean clone) are other comparators than those of the table above. That run gives spreads of 0.06 to 1.01 LSB, INL of 0.10 to 1.08 LSB and worst DNL of -0.94 to +1.04 LSB. Samples 4, 5, 9 and 10 have spreads of 0.93, 1.01, 0.61 and 0.56 LSB, and sample 5 alone has a missing code and misses the stretch limit of 1 LSB of INL. The model bench gives spreads of 0.01 to 0.03 LSB at the four corners. These figures stand, with the spread and the INL row in signoff/pending, and a larger lvt latch pair in a row of its own is the step that is left.
 
+With the drawn arrays
+   Every unit of the extracted arrays draws its own mismatch, and the extracted netlists add devices, so from the CI run of commit 9bb0bc6 on each sample of the inl bench draws other numbers for the same comparator. In the CI run of commit ba2336c the spread is 0.03 to 1.45 LSB, with samples 3, 5, 6, 8, 9 and 10 over 0.5 LSB, INL is 0.32 to 1.46 LSB, the worst DNL -0.94 to +1.55 LSB, and sample 3 misses three codes. The arrays' own share is small: the MSB's excess over its weight in those samples lies between -0.05 and +0.22 LSB (``msb_excess_p_lsb`` and ``msb_excess_n_lsb`` in the inl bench's log).
+
 Bootstrapped switch
 -------------------
 
@@ -812,16 +815,16 @@ Units of 1 x 1 um checked first
    Magic has been reported to extract 1 x 1 um MIM capacitors with a floating top plate, so a 2 x 2 array of units on two bottom nets in a ring of twelve dummies went through DRC, LVS and extraction before the whole array was drawn (a scratch configuration, not kept). The four units extracted as ``sky130_fd_pr__cap_mim_m3_1 l=1 w=1`` between top and their bottom nets, and the dummies as shorted devices, which LVS drops. The unit needed no change.
 
 Ratios on the extracted array
-   Every unit has the same plate, via and strap shapes at a pitch of 2.8 x 2.5 um, and each capacitor's units lie in common centroid about the array's centre (C8 to C5 in whole columns mirrored about the centre line, C4 to C2 in the two centre columns by row distance, C1, C0 and the reference unit point-symmetric at the centre). The extraction adds about 0.29 fF of top-to-own-plate coupling to every unit, which steps with the unit, so it scales the array rather than changing a ratio. The two outer columns (both C8) first lacked the coupling that a neighbour column gives, which left C8 at -0.18 LSB, and a line of top metal beside column 0 made it up. Once the side dummies carried switching bottom plates (attempt 9 above) that line was removed. In ``signoff run signoff/cdac.toml`` (commit 9bb0bc6) the worst capacitor is 0.065 to 0.107 LSB from its weight over the four corners, ff_hot the worst, against 0.25 LSB.
+   Every unit has the same plate, via and strap shapes at a pitch of 2.8 x 2.5 um, and each capacitor's units lie in common centroid about the array's centre (C8 to C5 in whole columns mirrored about the centre line, C4 to C2 in the two centre columns by row distance, C1, C0 and the reference unit point-symmetric at the centre). The extraction adds about 0.29 fF of top-to-own-plate coupling to every unit, which steps with the unit, so it scales the array rather than changing a ratio. The two outer columns (both C8) first lacked the coupling that a neighbour column gives, which left C8 at -0.18 LSB, and a line of top metal beside column 0 made it up. Once the side dummies carried switching bottom plates (attempt 9 above) that line was removed. In the CI runs of commits 9bb0bc6, 426a398 and ba2336c (``signoff run signoff/cdac.toml``) the worst capacitor is 0.065 to 0.107 LSB from its weight over the four corners, ff_hot the worst, against 0.25 LSB.
 
 Top-plate parasitic of the drawn array
    The plate_load bench compared the cdac with a bare array of 512 units, which counted the top plate's coupling to the bits' own plates as parasitic: 134 fF on the first drawing. That coupling steps with its bit just as the unit does, so it changes no gain. The bench now drives every bottom plate with the top plate through AC probes and subtracts one bare unit for the reference unit on vref. What it counts is the capacitance to the substrate, vss, vref and the bit inputs, which stays put during a conversion and so adds to Cp. model/plate.sp counts the same way, and tests/test_plate.py runs both decks on stand-in cells with known capacitors. The attempts are in the table under the drawn core. Magic charges a met4 edge to the substrate whenever no other met4 lies within 8 um beside it, whatever lies beneath (sidehalo 8 in the kit's Magic technology), so the top plate's edges were the cost: the bar above the top row (7.3 fF), the outer straps, and the edge units beside vss dummies. Gathering over the top row's own pads, shielding the gaps with the units' own plates, tying every dummy to the plate of the unit it faces, and giving the outer straps switching met4 beside them (longer dummy links in the top and bottom rows, met4 segments down the side columns) took the array's share from 19.3 to 3.1 fF. The side dummies' bits (bp8, with bp7 at two rows and bp6 at two rows on each side) were chosen from the extraction so that C8's outer columns see what its inner ones see. A split of the side dummies in binary proportion left C8 at -0.23 LSB.
 
 Driver row
-   The pull-ups are lvt fingers of 32 um (8 for C8, 4 for C7, 2 for C6, one each below, down to 1 um for C0) in one n-well on vref, with n-tap columns down the well because Magic wants every pull-up diffusion within 15 um of an n tap. Each bit's pull-down sits beside its pull-up, with the kit's buf_8, buf_4 and buf_2 and a tap cell on vddd at the left end. Four of the five 20 x 20 um decoupling capacitors take a band along the bottom and the fifth hangs beside the drivers, so the row is 83.4 x 60.6 um and the whole cdac 95.46 x 121.6 um. The drivers' wiring adds 44 fF to bp8 (35 fF of it to vref, from the alternating straps along the fingers) and a few fF to each other bottom plate, and the array's own bottom-plate wiring about 550 fF to bp8, most of it to the neighbouring bits' plates.
+   The pull-ups are lvt fingers of 32 um (8 for C8, 4 for C7, 2 for C6, one each below, down to 1 um for C0) in one n-well on vref, with n-tap columns down the well because Magic wants every pull-up diffusion within 15 um of an n tap. Each bit's pull-down sits beside its pull-up, with the kit's buf_8, buf_4 and buf_2 and a tap cell on vddd at the left end. Four of the five 20 x 20 um decoupling capacitors take a band along the bottom and the fifth hangs beside the drivers, so the row is 83.4 x 60.6 um and the whole cdac 95.46 x 120.4 um. The drivers' wiring adds 44 fF to bp8 (35 fF of it to vref, from the alternating straps along the fingers) and a few fF to each other bottom plate, and the array's own bottom-plate wiring about 550 fF to bp8, most of it to the neighbouring bits' plates.
 
 Simulation cost
-   The extractor writes one transistor per gate finger and one capacitor per unit. With the first driver row, in 8 um fingers, the extracted arrays held 114 transistors a side against 21 instances in the schematic, and the zero deck at tt took 71 s of CPU time against 56 s with the schematic arrays (ngspice alone on the same run folder, nothing else running). Merging the pull-up fingers into one instance a bit gave 60 s, and 512 separate units with no wiring gave the schematic's time, so the fingers were the cost. The first clean-clone CI run with the drawn arrays (commit 9bb0bc6) summed 10497 s of CPU time, against 10800 s allowed, with the mismatch bench at 237 s a sample. The pull-ups were then redrawn in 32 um fingers, which leaves 68 transistors a side, and the same zero deck took 64 s against 85 s with 8 um fingers (``signoff sim signoff/tsusyncsampler.toml zero --corner tt``, run one after the other on a quiet machine), with the same codes. The schematic's pull-up lines follow the drawing, with each shared strip's junction split between its two fingers.
+   The extractor writes one transistor per gate finger and one capacitor per unit. With the first driver row, in 8 um fingers, the extracted arrays held 114 transistors a side against 21 instances in the schematic, and the zero deck at tt took 71 s of CPU time against 56 s with the schematic arrays (ngspice alone on the same run folder, nothing else running). Merging the pull-up fingers into one instance a bit gave 60 s, and 512 separate units with no wiring gave the schematic's time, so the fingers were the cost. The first clean-clone CI run with the drawn arrays (commit 9bb0bc6) summed 10497 s of CPU time, against 10800 s allowed, with the mismatch bench at 237 s a sample. The pull-ups were then redrawn in 32 um fingers, which leaves 68 transistors a side, and the same zero deck took 64 s against 85 s with 8 um fingers (``signoff sim signoff/tsusyncsampler.toml zero --corner tt``, run one after the other on a quiet machine), with the same codes. The schematic's pull-up lines follow the drawing, with each shared strip's junction split between its two fingers. The clean-clone CI run of commit 426a398, with the wide fingers, summed 6707 s in 1378 s of wall time, with the mismatch bench at 152 s a sample. Its figures are those of the run of 9bb0bc6 except the tone's I code at ss_cold, one LSB higher on transistors (amplitude error -0.58 % against -0.77 %, model agreement -0.39 % against -0.19 %), the core's held amplitude, within 0.004 %, and the mismatch samples' own draws. The run of ba2336c, where the array's unused vss bus had been removed, summed 6480 s in 1351 s, and some mismatch samples and the arrays' draws in the inl bench moved again (zero codes -1 to +1 LSB, INL 0.32 to 1.46 LSB).
 
 Extracted unit
    Each extracted unit carries about 0.29 fF of coupling to its own bottom plate on top of the kit's model (2.94 fF a unit at tt against 2.645 fF), so the array is 1.51 pF a side at tt and 1.92 pF at cap high. Part of it is the met4 pad and strap over the unit's own plate: Magic keeps capm on a plane of its own (cap1 in the kit's sky130A.tech), so it does not see the capm between them as a shield. The larger array lengthens the input time constant, and the core's held amplitude at ss_hot went from -1.74 to -1.96 % against its 2 % row. That margin is thin, and the extraction probably errs towards the loss.

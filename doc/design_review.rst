@@ -75,8 +75,8 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
    * - D2
      - The top-plate parasitic added up to 37 fF (switch 12, comparator 11, cmgen 4, wires 11) against 25 fF. At ss with cap low the gain reached about +3.4%, and the channel's mismatch bench at that crossing gave +0.6 V codes up to +4.17%.
      - Breaks mismatch_plus at the ss, low-passives crossing
-     - Partly mended. Comparator input units of 1 x 0.35 um, 1 um cmgen switches and low-coupling plate wiring bring Cp to 27.3 to 29.1 fF (the pair was grown to 3 x 0.5 um for a while, when a zero-code error that came from the simulator's tolerance was blamed on it, and returned in a fourth attempt). That is still over 25 fF: most of the extracted core's 17 to 18 fF is the main switch, whose width its Ron sets, and 10 fF are the wire estimates of the undrawn cdac (8 fF) and cmgen (2 fF). Cp is measured per side by the plate_load bench of signoff/core.toml on the extracted core, with cmgen and the cdac's own wiring, and printed by part. The row stands in signoff/pending after four recorded attempts, with its best figure.
-     - plate_parasitic row of signoff/core.toml; the channel mismatch bench at the ss, low-passives crossing (make crossed-channel, twenty samples on the extracted core with the final pair), which gives +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB, every mismatch row met, recorded in doc/design_notes.rst.
+     - Mended. Comparator input units of 1 x 0.35 um, 1 um cmgen switches and low-coupling plate wiring bring Cp to 27.3 to 29.1 fF (the pair was grown to 3 x 0.5 um for a while, when a zero-code error that came from the simulator's tolerance was blamed on it, and returned in a fourth attempt). With the array drawn and extracted in place of its 8 fF estimate, five more attempts on the array's top-plate wiring and dummy ring bring Cp to 22.5 to 24.2 fF (17 to 18 fF of core, 2.8 fF of cmgen with its 2 fF wire estimate, 3.1 fF of array), and the row is met at every corner. Cp is measured per side by the plate_load bench of signoff/core.toml on the extracted core and array, with cmgen, and printed by part. It counts what stays put during a conversion, so the top plate's coupling to the bits' own bottom plates, which steps with them, is left out.
+     - plate_parasitic row of signoff/core.toml (met, CI run of commit ba2336c); the channel mismatch bench at the ss, low-passives crossing (make crossed-channel, twenty samples on the extracted core with the final pair and the schematic arrays), which gave +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB with Cp of 27 to 29 fF, every mismatch row met, recorded in doc/design_notes.rst. It was not rerun with the drawn arrays.
    * - D3
      - At full-scale input (0.9 V) and ss_cold, the early bottom-plate pull-down kicked the floating bootstrap plates up through its gate overlap as the gate reached ground, and top minus gate peaked at 1.724 V against vdd + 0.1 V.
      - Breaks the switch stress row at full scale
@@ -105,8 +105,8 @@ The plan was reviewed before any circuit was designed, by reviewers who read onl
    * - E1
      - The comparator's threshold moves with the plates' common mode, which monotonic switching lowers from 0.5 V to about 0.1 V within a conversion, while the model carried one constant offset and the inl bench none. The stated INL and "no missing code" were unsupported.
      - The stated linearity was unsupported
-     - Partly mended. The threshold is measured at plate common modes of 0.5, 0.3, 0.2 and 0.1 V on the extracted core, and the model takes one threshold per decision. The cause is the latch's own offset seen through a preamplifier gain that falls with the common mode. The StrongARM's input pair is now lvt, so the latch trips before the preamplifier's pair leaves saturation, which cut the worst spread from 3.35 to about 1 LSB. Four of ten samples still pass the 0.5 LSB aimed at after three recorded attempts, and a larger lvt latch pair, which met it on the schematic, needs a latch row of its own. The spread and the INL row stand in signoff/pending.
-     - inl bench: thresholds, spread, INL, worst DNL and missing codes of ten mismatch samples at tt (CI run of commit 942e395: spread 0.06 to 1.01 LSB, INL 0.10 to 1.08 LSB, one missing code in one sample); model bench: thresholds and spread at every corner (0.01 to 0.03 LSB); the datasheet states these figures.
+     - Partly mended. The threshold is measured at plate common modes of 0.5, 0.3, 0.2 and 0.1 V on the extracted core, and the model takes one threshold per decision. The cause is the latch's own offset seen through a preamplifier gain that falls with the common mode. The StrongARM's input pair is now lvt, so the latch trips before the preamplifier's pair leaves saturation, which cut the worst spread from 3.35 to about 1 LSB. Four of ten samples still passed the 0.5 LSB aimed at after three recorded attempts (six of ten with the drawn arrays, whose extracted netlists give each sample other draws), and a larger lvt latch pair, which met it on the schematic, needs a latch row of its own. The spread and the INL row stand in signoff/pending.
+     - inl bench: thresholds, spread, INL, worst DNL and missing codes of ten mismatch samples at tt (CI run of commit 942e395: spread 0.06 to 1.01 LSB, INL 0.10 to 1.08 LSB, one missing code in one sample; CI run of commit ba2336c, extracted arrays: spread 0.03 to 1.45 LSB, INL 0.32 to 1.46 LSB, three missing codes in one sample); model bench: thresholds and spread at every corner (0.01 to 0.03 LSB); the datasheet states these figures.
    * - E2
      - The switch's stress bench compared terminal pairs only. At ff_hot with 0.1 V at the input the boost well fell about 0.55 V below the vdd source of the recharge device inside it, a forward-biased junction 1.55 um from the held plate's n+, and nothing had been run on the extracted core.
      - Injection into the substrate beside the held plate
