@@ -9,6 +9,8 @@ import pytest
 HERE = os.path.dirname(__file__)
 ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import extract  # noqa: E402
 from frames import MeasureError, log_values  # noqa: E402
 
 # Stand-ins for the kit's cells and the blocks. Each side of the core has 10 or 11 fF to vss
@@ -59,9 +61,7 @@ def run(tmp_path, deck, cells, names):
     log = tmp_path / "plate.log"
     with open(log, "w") as stream:
         subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, stdout=stream, stderr=subprocess.STDOUT)
-    for line in log.read_text(errors="replace").splitlines():
-        if line.lower().startswith("error"):
-            raise MeasureError(line)
+    extract.failed(str(log))
     return log_values(str(log), names)
 
 
