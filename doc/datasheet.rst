@@ -42,7 +42,7 @@ Pins
      - The tone's 24 MHz clock and a copy that lags it by a quarter period.
    * - rst_n
      - in
-     - Asynchronous reset, active low. Its release starts the offset calibration.
+     - Asynchronous reset, active low. Its release starts the offset calibration, which holds at the temperature and supply at which it ran.
    * - start
      - in
      - Rising edge runs one burst. Any pulse of 5 ns or more counts, wherever it falls in the period. Edges less than 3 periods and 4 ns apart may merge into one.
@@ -79,7 +79,7 @@ Operation
 
 Everything runs on clk0, in frames of 20 periods (T = 41.67 ns), and frames run only when there is work: the calibration frame after reset and the eight frames of a burst. Between them the comparator's clock stops, the switches stay open and the bottom plates rest at vref. In a sampling frame ``track`` is high from the frame's first rising edge of clk0, and the switches open on the eighth rising edge of clk0 (I) or of clk90 (Q). The comparator then makes ten decisions while clk0 is high, and after each one the logic pulls one bottom plate of the higher side to vss. The corrected code and ``valid`` come 10.5 periods after an I edge (437 ns) and 10.25 after a Q edge, and the bottom plates return to vref.
 
-When ``rst_n`` rises, ``busy`` rises with it, and the sequencer runs one calibration frame, which begins 2.5 to 3.5 periods after the release (the release passes two falling edges of clk0 first). The switches stay open, and ``calsw`` ties both plates to vcm and opens on clk0 at 8 T, as an I sample would. The code of that conversion is the offset D_OFF. It is presented as D_OFF - 512 with ``valid`` while ``cal`` is high, and every later code is output as code - D_OFF. ``busy`` falls at 19.5 T of the calibration frame unless a start is held.
+When ``rst_n`` rises, ``busy`` rises with it, and the sequencer runs one calibration frame, which begins 2.5 to 3.5 periods after the release (the release passes two falling edges of clk0 first). The switches stay open, and ``calsw`` ties both plates to vcm and opens on clk0 at 8 T, as an I sample would. The code of that conversion is the offset D_OFF. It is presented as D_OFF - 512 with ``valid`` while ``cal`` is high, and every later code is output as code - D_OFF. ``busy`` falls at 19.5 T of the calibration frame unless a start is held. D_OFF is taken once, at the temperature and supply of the calibration frame, and the raw offset moves with temperature. A calibration taken at one end of the temperature range and used at the other can leave a residual code of 0 V beyond +/-1 LSB under mismatch, so ``rst_n`` should be pulsed between bursts to calibrate again once the temperature has moved.
 
 A rising edge on ``start`` sets a capture flop of its own, so a pulse of 5 ns counts wherever it falls, and the capture is then synchronised on two falling edges of clk0. From idle, the burst's first frame begins on the next rising edge, 1.5 to 2.5 periods after the start edge, so its first I sampling edge comes 9.5 to 10.5 periods (396 to 438 ns) after the start edge. ``busy`` rises half a period before that frame, 1 to 2 periods after the start edge. A burst is four pairs, I then Q, in eight frames back to back, one pair every 40 periods (1.67 us).
 
@@ -135,7 +135,7 @@ Every figure below comes from the CI run of commit ba2336c (``bash .ci/run`` on 
      - 1
      - 1
      - channel, extracted core and arrays
-   * - Residual code of 0 V after calibration
+   * - Residual code of 0 V after a calibration at the same corner
      - +/-1 LSB
      - 0
      - 0
@@ -201,7 +201,7 @@ Mismatch is simulated with ten fixed-seed samples at ss, 1.6 V, res and cap high
      - Limit
      - Range
      - Source
-   * - Residual code of 0 V
+   * - Residual code of 0 V after a calibration at the same corner
      - +/-1 LSB
      - -1 to +1
      - channel, extracted core and arrays
@@ -358,9 +358,9 @@ Timing and power
    * - Calibration
      - one frame, beginning 2.5 to 3.5 periods after ``rst_n`` rises
    * - Average power, one burst every 80 us (100 kS/s), tt
-     - 12.3 uW from vdd and vrefcm, 11.4 uW of it idle (the divider's 9 uW, and clkgate's input buffers on the free-running clocks)
+     - 12.3 uW from vdd and vrefcm, 11.4 uW of it idle (the divider's 9 uW, and clkgate's input buffers on the free-running clocks), with the kit's standard cells from their schematic netlists
 
-The power figure counts vdd and vrefcm. It leaves out vref (the array's switching charge) and vddd (the logic interface). The idle power stays as long as the clocks run. The drawn core is 61.4 x 31.2 um (1916 um^2), and each drawn array 95.46 x 120.4 um (11493 um^2, two in the channel). The routed sequencer is 6656 um^2 of cells (929 instances) at 42 % utilisation in the flow's core (commit 3c5f70e). cmgen and clkgate are not drawn yet, so the IP has no total area.
+The power figure counts vdd and vrefcm. It leaves out vref (the array's switching charge) and vddd (the logic interface). The idle power stays as long as the clocks run. It was simulated with the kit's standard cells from their schematic netlists, without the cells' own wiring, and clkgate's schematic has no wire load on its inner nets. That wiring raises clkgate's idle power on the free-running clocks, so the IP draws more than this. The drawn core is 61.4 x 31.2 um (1916 um^2), and each drawn array 95.46 x 120.4 um (11493 um^2, two in the channel). The routed sequencer is 6656 um^2 of cells (929 instances) at 42 % utilisation in the flow's core (commit 3c5f70e). cmgen and clkgate are not drawn yet, so the IP has no total area.
 
 Usable input range
 ------------------
@@ -505,7 +505,7 @@ The capacitors are those of the extracted array at each corner, its wiring inclu
 Rows not met
 ------------
 
-Every row of the specification is met at every corner on the extracted core and arrays, and so is the top-plate parasitic's limit of 25 fF. The stretch aim of 2 uW for clkgate's idle power reads 2.60 uW at tt, because its input buffers see the free-running clocks. The stretch row of 1 LSB of INL reads 1.46 LSB in one of ten samples, and the spread of the comparator's threshold over a conversion passes the 0.5 LSB aimed at in six (see Linearity), after three recorded attempts on the comparator. A larger lvt latch pair, which met 0.5 LSB on the schematic, needs a latch row of its own in the drawn core.
+Every row of the specification is met at every corner on the extracted core and arrays, and so is the top-plate parasitic's limit of 25 fF. The stretch aim of 2 uW for clkgate's idle power reads 2.60 uW at tt, because its input buffers see the free-running clocks. That figure takes the kit's standard cells from their schematic netlists, without the cells' own wiring, so clkgate draws more than this on silicon. The stretch row of 1 LSB of INL reads 1.46 LSB in one of ten samples, and the spread of the comparator's threshold over a conversion passes the 0.5 LSB aimed at in six (see Linearity), after three recorded attempts on the comparator. A larger lvt latch pair, which met 0.5 LSB on the schematic, needs a latch row of its own in the drawn core.
 
 Layout
 ------

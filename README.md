@@ -15,7 +15,7 @@ tsusyncsampler is the response analyzer with which a mixed-signal SoC tests its 
                   --> code[10:0], valid, q, cal, flag, busy
 ```
 
-Constant-VGS bootstrapped NMOS switches track the tone for eight periods and open on the eighth rising edge of clk0 (I) or clk90 (Q). A 10-bit top-plate-sampled array of cap_mim_m3_1, about 1.5 pF a side with its wiring and with monotonic switching, converts each sample with a 0.8 V reference, so full scale is +/-0.8 V differential and one LSB is 1.5625 mV. A frame is 20 periods, and frames run only on demand. After reset the sequencer converts the common mode once and subtracts that code from every later one. A start edge runs a burst of four I/Q pairs 1.5 to 2.5 periods later, or straight after calibration if it comes during it, with an instability check (a code that moves by more than 22 LSB from the same code of the previous pair raises `flag`).
+Constant-VGS bootstrapped NMOS switches track the tone for eight periods and open on the eighth rising edge of clk0 (I) or clk90 (Q). A 10-bit top-plate-sampled array of cap_mim_m3_1, about 1.5 pF a side with its wiring and with monotonic switching, converts each sample with a 0.8 V reference, so full scale is +/-0.8 V differential and one LSB is 1.5625 mV. A frame is 20 periods, and frames run only on demand. After reset the sequencer converts the common mode once and subtracts that code from every later one. That calibration holds at the temperature and supply at which it ran, because the raw offset moves with temperature, so `rst_n` should be pulsed again once the temperature has moved. A start edge runs a burst of four I/Q pairs 1.5 to 2.5 periods later, or straight after calibration if it comes during it, with an instability check (a code that moves by more than 22 LSB from the same code of the previous pair raises `flag`).
 
 ## Results
 
@@ -27,9 +27,9 @@ Figures of the whole channel on transistors, with the drawn core and both drawn 
 | Conversion finished after the sampling edge (worst of four) | 500 ns | 437.4 ns | 437.0 ns | 437.0 ns | 437.5 ns |
 | Flag on the settled tone, second pair | 0 | 0 | 0 | 0 | 0 |
 | Flag on the 24.3 MHz tone, second pair's I | 1 | 1 | 1 | 1 | 1 |
-| Residual code of 0 V after calibration | +/-1 LSB | 0 | 0 | 0 | 0 |
+| Residual code of 0 V after a calibration at the same corner | +/-1 LSB | 0 | 0 | 0 | 0 |
 | Raw offset before calibration | none | 0 | 0 | 0 | 0 |
-| Average power at 100 kS/s (vdd and vrefcm) | 80 uW | 12.3 uW |  |  |  |
+| Average power at 100 kS/s (vdd and vrefcm), kit cells without their own wiring | 80 uW | 12.3 uW |  |  |  |
 | Model amplitude less transistor amplitude, in % of 0.4 V | +/-2 % | -0.37 % | -0.39 % | +0.15 % | -0.38 % |
 | Array alone: each capacitor of the extracted array against its weight | 0.25 LSB | 0.083 | 0.065 | 0.065 | 0.107 |
 | Core alone: tone held on the plates at an I and a Q edge | +/-2 % | -1.26 % | -1.94 % | -1.96 % | -1.01 % |
@@ -38,7 +38,7 @@ Figures of the whole channel on transistors, with the drawn core and both drawn 
 
 | Mismatch row (20 samples) | Limit | Range |
 |---|---|---|
-| Residual code of 0 V | +/-1 LSB | -1 to +1 |
+| Residual code of 0 V after a calibration at the same corner | +/-1 LSB | -1 to +1 |
 | Code of +0.6 V against ideal | +/-4 % | +0.78 to +1.56 % |
 | Code of -0.6 V against ideal | +/-4 % | +0.78 to +1.56 % |
 | Raw offset | none | -14 to +9 LSB |
@@ -50,7 +50,7 @@ Figures of the whole channel on transistors, with the drawn core and both drawn 
 | Worst DNL | none | -0.94 to +1.55 LSB |
 | Missing codes | none | three in one sample |
 
-Every row of the specification is met, the channel's on the extracted core and arrays, and so is the stretch row of 2 % amplitude error (ff_hot the worst). signoff/cdac.toml, signoff/core.toml and signoff/tsusyncsampler.toml all end SIGNOFF PASS. The stretch row of 1 LSB of INL is missed in one of ten samples, and signoff/pending lists it with the spread of the comparator's threshold. The benches run at reltol = 3e-4: at ngspice's default of 1e-3 the plates and the preamplifier's outputs settle only to about a millivolt at each step, against 1.5 mV of plate difference for one LSB, and the calibrated zero code under mismatch moved by 2 LSB in two of twenty samples in the CI run of commit 119ac86. Rerun at 3e-4, 1e-4 and 1e-5, those two samples gave 0 and -1 LSB at all three (doc/design_notes.rst). The top-plate parasitic is 22.5 to 24.2 fF a side against 25 fF (D2 in doc/design_review.rst), met with the drawn array after nine recorded attempts, four on the core and five on the array. The core's held tone at ss_hot, -1.96 % against 2 %, has the least margin of any row: the extracted array is about 11 % larger than the kit's model of its units, which lengthens the input time constant (doc/design_notes.rst, "Extracted unit"). The channel's mismatch bench at ss, 1.6 V, res and cap low (outside CI, `make crossed-channel`) last ran with the schematic arrays and a parasitic of 27 to 29 fF, and met every mismatch row with +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB in twenty samples. It has not been rerun with the drawn arrays.
+Every row of the specification is met, the channel's on the extracted core and arrays, and so is the stretch row of 2 % amplitude error (ff_hot the worst). signoff/cdac.toml, signoff/core.toml and signoff/tsusyncsampler.toml all end SIGNOFF PASS. The power figure was simulated with the kit's standard cells from their schematic netlists, without the cells' own wiring, which raises clkgate's idle power on the free-running clocks, so the IP draws more than this. The stretch row of 1 LSB of INL is missed in one of ten samples, and signoff/pending lists it with the spread of the comparator's threshold. The benches run at reltol = 3e-4: at ngspice's default of 1e-3 the plates and the preamplifier's outputs settle only to about a millivolt at each step, against 1.5 mV of plate difference for one LSB, and the calibrated zero code under mismatch moved by 2 LSB in two of twenty samples in the CI run of commit 119ac86. Rerun at 3e-4, 1e-4 and 1e-5, those two samples gave 0 and -1 LSB at all three (doc/design_notes.rst). The top-plate parasitic is 22.5 to 24.2 fF a side against 25 fF (D2 in doc/design_review.rst), met with the drawn array after nine recorded attempts, four on the core and five on the array. The core's held tone at ss_hot, -1.96 % against 2 %, has the least margin of any row: the extracted array is about 11 % larger than the kit's model of its units, which lengthens the input time constant (doc/design_notes.rst, "Extracted unit"). The channel's mismatch bench at ss, 1.6 V, res and cap low (outside CI, `make crossed-channel`) last ran with the schematic arrays and a parasitic of 27 to 29 fF, and met every mismatch row with +2.60 to +3.13 % for +/-0.6 V and zero codes of -1 to +1 LSB in twenty samples. It has not been rerun with the drawn arrays.
 
 The comparator's threshold moves with the plates' common mode, which monotonic switching lowers from 0.5 V to about 0.1 V within a conversion, and the calibration takes out only its value at the first decision. The model bench and the inl bench measure it at 0.5, 0.3, 0.2 and 0.1 V on the extracted core, and the model takes one threshold per decision. The StrongARM's input pair is lvt, which cut the worst spread from 3.35 to about 1 LSB. The inl bench's ten samples, with the comparator and both extracted arrays of each sample, every unit drawing its own mismatch, give the linearity above, and six of them keep a spread over the 0.5 LSB aimed at after three recorded attempts (doc/design_notes.rst). The comparator did not change since the CI run of commit 942e395 (four of ten over 0.5 LSB), but the extracted arrays add devices to the netlist, so each sample now draws other numbers. The real-number model (model/channel_model.sv) takes its time constant, sampling instant, top-plate parasitic, thresholds and every capacitor of both arrays from block simulations of the extracted core, the extracted arrays, cmgen and clkgate at each corner, and its amplitude of the tone agrees with one transistor pair to within 0.39 %. With a sampling clock missing it gives the codes that the transistors give (full scale on Q with clk90 held low).
 
