@@ -358,7 +358,7 @@ Timing and power
    * - Calibration
      - one frame, beginning 2.5 to 3.5 periods after ``rst_n`` rises
    * - Average power, one burst every 80 us (100 kS/s), tt
-     - 12.3 uW from vdd and vrefcm, 11.4 uW of it idle (the divider's 9 uW, and clkgate's input buffers on the free-running clocks), with the kit's standard cells from their schematic netlists
+     - 12.3 uW from vdd and vrefcm, 11.4 uW of it idle (the divider's 9 uW, and clkgate's input buffers on the free-running clocks), with the kit's standard cells from their schematic netlists (CI run of commit ba2336c)
 
 The power figure counts vdd and vrefcm. It leaves out vref (the array's switching charge) and vddd (the logic interface). The idle power stays as long as the clocks run. It was simulated with the kit's standard cells from their schematic netlists, without the cells' own wiring, and clkgate's schematic has no wire load on its inner nets. That wiring raises clkgate's idle power on the free-running clocks, so the IP draws more than this. The drawn core is 61.4 x 31.2 um (1916 um^2), and each drawn array 95.46 x 120.4 um (11493 um^2, two in the channel). The routed sequencer is 6656 um^2 of cells (929 instances) at 42 % utilisation in the flow's core (commit 3c5f70e). cmgen and clkgate are not drawn yet, so the IP has no total area.
 

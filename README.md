@@ -84,7 +84,7 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 
 ## Run time
 
-The clean-clone CI run of commit ba2336c took 1351 s of wall time on 8 cores with six simulations at once, and 6480 s (1.80 h) of summed CPU time, against the 10800 s allowed (which keeps a 2-core machine within CI's limit) and the 9000 s aimed at. Before the arrays were added we stated their cost: their checks take seconds (DRC, LVS and extraction of the array in signoff/cdac.toml and again in signoff/core.toml, 10 to 20 s of CPU each, and the ratio bench's four AC runs), and in every channel run the extracted arrays cost about a quarter more than the schematic arrays (the zero deck at tt, 71 s against 56 s, ngspice alone). The first clean-clone run with them, of commit 9bb0bc6, summed 10497 s in 2094 s of wall time, because six runs at once slowed down far more than one alone: the mismatch bench took 237 s a sample. Most of that was the pull-ups' 66 fingers a side, which the extractor writes as 66 transistors, so they were redrawn in 32 um fingers (20 a side) and the zero deck took 64 s against 85 s on a quiet machine. The runs of 426a398 and ba2336c have them. The channel ran at about 29 s of CPU a simulated microsecond in the run of 426a398 (the zero deck 68 to 81 s a corner, the mismatch bench 152 s a sample). Clean-clone runs of this and the earlier designs gave:
+The clean-clone CI run of commit ba2336c took 1351 s of wall time on 8 cores with six simulations at once, and 6480 s (1.80 h) of summed CPU time, against the 10800 s allowed (which keeps a 2-core machine within CI's limit) and the 9000 s aimed at. Before the arrays were added we stated their cost: their checks take seconds (DRC, LVS and extraction of the array in signoff/cdac.toml and again in signoff/core.toml, 10 to 20 s of CPU each, and the ratio bench's four AC runs), and in every channel run the extracted arrays cost about a quarter more than the schematic arrays (the zero deck at tt, 71 s against 56 s, ngspice alone). The first clean-clone run with them, of commit 9bb0bc6, summed 10497 s in 2094 s of wall time, because six runs at once slowed down far more than one alone: the mismatch bench took 237 s a sample. Most of that was the pull-ups' 66 fingers a side, which the extractor writes as 66 transistors, so they were redrawn in 32 um fingers (20 a side) and the zero deck took 64 s against 85 s on a quiet machine. The runs of 426a398, ba2336c and 29a9586 (documents changed only, the same figures) have them. The channel ran at about 29 s of CPU a simulated microsecond in the run of 426a398 (the zero deck 68 to 81 s a corner, the mismatch bench 152 s a sample). Clean-clone runs of this and the earlier designs gave:
 
 | Commit | Simulations at once | Wall time | Summed CPU time |
 |---|---|---|---|
@@ -97,6 +97,7 @@ The clean-clone CI run of commit ba2336c took 1351 s of wall time on 8 cores wit
 | 9bb0bc6 | 6 | 2094 s | 10497 s (2.92 h) |
 | 426a398 | 6 | 1378 s | 6707 s (1.86 h) |
 | ba2336c | 6 | 1351 s | 6480 s (1.80 h) |
+| 29a9586 | 6 | 1418 s | 6747 s (1.87 h) |
 
 Fewer simulations at once did not lower the sum, which moves with the machine's load, and `.ci/run` keeps two cores free where there are more than four. The model bench runs one transistor pair of the tone and three block decks at each corner (158 to 175 s of wall time a corner in the run of 426a398), the inl bench ten runs of its threshold deck and the model (42 to 51 s each), and the flow about 270 s. The channel's benches use the KLU solver and device bypass, steps of up to 5 ns, and clock, reset and start edges from the bench's sources through 75 ohm (doc/design_notes.rst, "Run time over its aim"). The core's benches use the same options, and its hold deck steps up to 100 ps. `.ci/run` prints its wall time and the summed CPU time of everything it ran at the end of its log.
 
